@@ -1,0 +1,51 @@
+* MINDAL: second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator (CIFB),
+* a1 = b1 = Cs1/Cint1 = 1/4, c1 = Cs2/Cint2 = 1/2, a2 = Cdac2/Cint2 = 1/4, IHP SG13G2 sg13_lv, 1.2 V, 1 MHz.
+* The top: wiring of the leaf blocks (ip/<block>.spice, supplied by the sign-off tool), a DOUT buffer,
+* and estimated wire loads (cparasitic) on the nets that run between blocks.
+*
+* Ports (architecture: Ports of mindal):
+*   VDD VSS       supply, one for every block
+*   INP INN       analog input, VCM +- 0.2 V at full scale (+-0.4 V differential)
+*   VREFP VREFN   DAC reference (0.8 V, 0.4 V) and trim divider
+*   VCM           input and output common mode (0.6 V)
+*   VCMI          OTA input common mode for the PMOS pairs (0.30 V)
+*   IBIAS         1 uA drawn out of this pin by the bench
+*   CLK           1 MHz clock; P1 follows its high half
+*   RST           high resets the integrators (differential reset, finding R1); change at a P1 start
+*   CAL           high: Cs1 samples VCM on both sides (inputs disconnected)
+*   TRIM0..TRIM4  trim code: TRIM4 sign, TRIM3..0 magnitude; correction = (-1)^TRIM4 * TRIM[3:0] * step
+*   DOUT          bitstream y, changes after P1D falls, valid through P2 and the next P1
+.subckt mindal VDD VSS INP INN VREFP VREFN VCM VCMI IBIAS CLK RST CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DOUT
+
+* Bias: the PMOS diode voltage for every OTA mirror.
+XBIAS IBIAS VBP VDD VSS bias
+
+* Clock phases and the y-gated DAC drives.
+XCLK CLK Y P1 P1B P1D P1DB P2 P2B P2D P2DB P1DY P1DYB P1DN P1DNB P2DY P2DYB P2DN P2DNB VDD VSS clkgen
+
+* First integrator: Cs1 (2u), Cint1 (8u), input, DAC, CAL and RST switches, OTA1 with its CMFB.
+XINT1 INP INN VCM VCMI VREFP VREFN X1P X1N O1P O1N P1 P1B P1D P1DB P2 P2B P2D P2DB P2DY P2DYB P2DN P2DNB RST CAL VDD VSS int1
+XTRIM VREFP VREFN VCMI X1P X1N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS trimdac
+XOTA1 X1P X1N O1P O1N VCM VBP P1 P1B P2 P2B VDD VSS ota1
+
+* Second integrator: Cs2 (2u), Cdac2 (1u), Cint2 (4u), switches, OTA2 with its CMFB.
+XINT2 O1P O1N VCM VCMI VREFP VREFN X2P X2N O2P O2N P1 P1B P1D P1DB P2 P2B P2D P2DB P1DY P1DYB P1DN P1DNB RST VDD VSS int2
+XOTA2 X2P X2N O2P O2N VCM VBP P1 P1B P2 P2B VDD VSS ota2
+
+* Quantizer: StrongARM strobed when P1D falls (its clock is P1DB), NAND SR latch.
+XCMP O2P O2N P1DB Y YB VDD VSS comparator
+
+* DOUT buffer: two inverters, the second sized for about 100 fF of pad-side wiring.
+XMDP1 DB Y VDD VDD sg13_lv_pmos w=0.6u l=0.13u   ; small first stage: a light load on Y
+XMDN1 DB Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMDP2 DOUT DB VDD VDD sg13_lv_pmos w=2u l=0.13u  ; 2 um PMOS: about 5 ns into 100 fF
+XMDN2 DOUT DB VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* Wire loads between blocks (estimates for a 200 um x 150 um core): about 0.1 fF/um on Metal2.
+XW1P O1P VSS cparasitic c=15f   ; u1 runs from OTA1 to int2 and the CMFB, about 150 um
+XW1N O1N VSS cparasitic c=15f
+XW2P O2P VSS cparasitic c=10f   ; u2 to the comparator, about 100 um
+XW2N O2N VSS cparasitic c=10f
+XWY  Y   VSS cparasitic c=15f   ; y from the comparator to clkgen and the DOUT buffer
+XWBP VBP VSS cparasitic c=20f   ; bias line to both OTAs
+.ends mindal
