@@ -236,8 +236,9 @@ let beta = {$pdm}.betc
 let gbw_mhz = {$pdm}.fc/{$pdm}.betc/1e6
 let cm_pm_deg = 180 + {$pcm}.phcm
 let cm_ugf_mhz = {$pcm}.fcm/1e6
+let tre10k = {$pcm}.tcm_re10k
 let cm_sign = 1
-if {$pcm}.tcm_re10k < 0
+if tre10k < 0
   let cm_sign = -1
 end
 let cm_lf_db = 20*log10({$pcm}.tcm_mag10k)
