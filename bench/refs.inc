@@ -1,0 +1,29 @@
+* MINDAL shared bench sources: references, bias current and clock,
+* each through a real source impedance and with real edges.
+* vrefp, vrefn and vcm come from the corner (signoff); vcmi is the design value
+* of the OTA input common mode (architecture: Ports of mindal).
+.param vcmi = 0.30
+.param fclk = 1e6
+.param tclk = {1/fclk}
+
+* References from a reference buffer: 50 ohm each, 100 pF of off-chip decoupling.
+VREFP_S vrefp_s 0 {vrefp}
+RREFP   vrefp_s vrefp 50
+CREFP   vrefp 0 100p
+VREFN_S vrefn_s 0 {vrefn}
+RREFN   vrefn_s vrefn 50
+CREFN   vrefn 0 100p
+VCM_S   vcm_s 0 {vcm}
+RVCM    vcm_s vcm 50
+CVCM    vcm 0 100p
+VCMI_S  vcmi_s 0 {vcmi}
+RVCMI   vcmi_s vcmi 50
+CVCMI   vcmi 0 100p
+
+* Bias: 1 uA drawn out of the IBIAS pin by a current source of 100 MOhm output resistance.
+IBIAS_S ibias 0 1u
+RIBIAS  ibias 0 100meg
+
+* Clock: 1 MHz, 50 %, 1 ns edges, from a 50 ohm driver. P1 follows the high half.
+VCLK_S clk_s 0 pulse(0 {vdd} {tclk/4} 1n 1n {tclk/2-1n} {tclk})
+RCLK   clk_s clk 50

@@ -1,0 +1,4 @@
+* MINDAL shared bench sources: the supply (supply.inc) and the references, bias current and
+* clock (refs.inc), each through a real source impedance and with real edges.
+.include supply.inc
+.include refs.inc
