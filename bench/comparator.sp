@@ -11,7 +11,7 @@
 * The comparator's own supply branch, through a 0 V ammeter, for its power.
 VMEAS vdd vddc 0
 
-XCMP inp inn p1db y yb vddc 0 comparator
+XCMP inp inn p1db 0 y yb vddc 0 comparator
 XCLK clk y p1 p1b p1d p1db p2 p2b p2d p2db p1dy p1dyb p1dn p1dnb p2dy p2dyb p2dn p2dnb vdd 0 clkgen
 
 * Phase-line loads as in the modulator (clkgen bench), so that P1DB has realistic edges.

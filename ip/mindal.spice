@@ -33,7 +33,7 @@ XINT2 O1P O1N VCM VCMI VREFP VREFN X2P X2N O2P O2N P1 P1B P1D P1DB P2 P2B P2D P2
 XOTA2 X2P X2N O2P O2N VCM VBP P1 P1B P2 P2B VDD VSS ota2
 
 * Quantizer: StrongARM strobed when P1D falls (its clock is P1DB), NAND SR latch.
-XCMP O2P O2N P1DB Y YB VDD VSS comparator
+XCMP O2P O2N P1DB RST Y YB VDD VSS comparator
 
 * DOUT buffer: two inverters, the second sized for about 100 fF of pad-side wiring.
 XMDP1 DB Y VDD VDD sg13_lv_pmos w=0.6u l=0.13u   ; small first stage: a light load on Y
