@@ -39,7 +39,7 @@ XDUT vdd 0 inp inn vrefp vrefn vcm vcmi ibias clk rst cal trim0 trim1 trim2 trim
 CDOUT dout 0 100f
 .save v(dout) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.x2p) v(xdut.x2n)
 + i(vsup) i(vrefp_s) i(vrefn_s) i(vcm_s) i(vcmi_s) v(vdd_src) v(vrefp_s) v(vrefn_s) v(vcm_s) v(vcmi_s)
-.tran 5n 300.3u
+.tran 20n 300.3u
 .control
 run
 meas tran vddv find v(vdd_src) at=1u

@@ -30,7 +30,7 @@ VT4 trim4 0 0
 VY ybench_s 0 pulse({vdd} 0 {0.75*tclk+tydel} 1n 1n {tclk-1n} {2*tclk})
 RY ybench_s ybench 1k
 .save v(o1p) v(o1n) v(x1p) v(x1n) v(p1) v(p2) v(p1d) v(p2d)
-.tran 2n 30.6u
+.tran 20n 30.6u
 .control
 run
 let u1 = v(o1n) - v(o1p)

@@ -28,7 +28,7 @@ RT4 trim4 0 1k
 XDUT vdd 0 inp inn vrefp vrefn vcm vcmi ibias clk rst cal trim0 trim1 trim2 trim3 trim4 dout mindal
 CDOUT dout 0 100f
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.o1p) v(xdut.o1n) v(xdut.x2p) v(xdut.x2n) v(xdut.o2p) v(xdut.o2n)
-.tran 5n 40.2u uic
+.tran 20n 40.2u uic
 .control
 run
 let cx1 = (v(xdut.x1p) + v(xdut.x1n))/2

@@ -45,7 +45,7 @@ RT4 t4_s trim4 1k
 VY ybench_s 0 pulse({vdd} 0 {0.75*tclk+tydel} 1n 1n {tclk-1n} {2*tclk})
 RY ybench_s ybench 1k
 .save v(o1p) v(o1n)
-.tran 2n 141.6u
+.tran 20n 141.6u
 .control
 run
 let codes = vector(11)
