@@ -16,6 +16,6 @@ schematic simulations (no block is drawn yet). "CI" means the sign-off run of
 | R6 | minimum-length transmission gates have a dead band at mid-rail | switch lengths from the threshold-against-length table (build/gmid/vth_*.csv): mid-rail gates at L = 0.5 um; switch table bench | worst on-resistance of the input gate 27.5 kOhm at slow_cold, 18.7 kOhm at ss 1.08 V 125 C (scratch copy of the deck); Cs1 settling error 0.67 ppm at slow_cold, 33 ppm at ss 1.08 V 125 C, off-switch leakage (sim) | met on the schematic; mean_error at slow_cold in the CI run |
 | R7 | double-tail comparator into a NAND latch gives Q = !Q = 1 | StrongARM precharged high into a NAND latch; y-gated drives NAND plus inverter, changing only while P1D and P2D are low; comparator and clkgen benches | comparator errors 0 of 8 (+-1 mV after -+100 mV) at tt, t_resolve 0.94 ns tt, 1.66 ns slow_cold; clkgen bbm_overlap_ns 0 at the three corners and at ff 1.32 V -40 C, non-overlap 23.8 ns there and 34.8 ns at slow_cold (sim). New: the comparator sat metastable on the zero u2 of every reset; its strobe is now gated by a latched RST (notes/comparator-reset-metastable.md) | met on the schematic |
 | R8 | Cdac2 reset at VCM moves OTA2's input common mode | every summing-node plate precharged to VCMI; Cdac2's outer plate to VCM; mean bench prints vx2_cm_v over P1 | see the CI run (mean bench, three corners) | see the CI run |
-| R9 | the triode nulling resistor nearly turns off at slow_cold | Rz's gate from a replica (1 uA through copies of M2 and MZ) | ota1 pm_deg 68.1 / 72.7 / 63.3 deg at tt / slow_cold / fast_hot, ota2 76.2 / 82.4 / 71.3 (sim); the 65 deg budget is missed at fast_hot for ota1; the crossings ss 1.08 V 125 C and ff 1.32 V -40 C and the Rz spread were not run | rows met; crossings open (listed in signoff/pending) |
+| R9 | the triode nulling resistor nearly turns off at slow_cold | Rz's gate from a replica (1 uA through copies of M2 and MZ) | ota1 pm_deg 68.1 / 72.7 / 63.3 deg at tt / slow_cold / fast_hot, ota2 76.2 / 82.4 / 71.3 (sim); the 65 deg budget is missed at fast_hot for ota1. Crossings (sim, `--at temp`): ota1 pm_deg 70.0 at ss 1.08 V 125 C and 65.6 at ff 1.32 V -40 C, against 62; gain 53.4 and 57.3 dB. The Rz spread against typical was not measured | rows and the crossing PM met; Rz spread open |
 | R10 | the cross-coupled load latches in some mismatch samples | gm_x/gm_d = 0.8 by width at equal length; ota1_loop and ota2_loop print latch_margin_pct from the 2x2 conductance matrix; own rows ota1_latch_margin and ota2_latch_margin, 40 samples at slow_cold | least of 40 samples 44.0 % (ota1) and 42.5 % (ota2) at slow_cold (sim; doc/runs/) against 8 %. The plan put the margin in the offset bench; it moved to the loop benches, where the operating point has the DC apparatus it needs | met on the schematic; fast_hot samples (make latch) not run |
 | R11 | CI time not budgeted | per-bench wall times printed by .ci/run from the run folders | the whole-loop benches need reltol 1e-4 (notes/sim-timestep-whole-loop.md): about 4 to 6 s per simulated us, so the 300 us mean bench takes about 25 minutes a corner; see the CI run for the totals | aim of 25 minutes missed; open |
