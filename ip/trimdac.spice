@@ -149,4 +149,37 @@ XC3N06 RN B3N cap_cmim w=1.14u l=1.14u
 XC3N07 RN B3N cap_cmim w=1.14u l=1.14u
 XC3N08 RN B3N cap_cmim w=1.14u l=1.14u
 
+* Wire loads of the divider: each joint between two unit resistors has about 20 um of Metal1
+* and the resistors' heads, an estimated 2 fF (at 0.1 fF/um). Without them the joints had only
+* the resistor model's own charge, and a transient stopped there (notes/trimdac-divider-joints.md).
+XWDT1 DT1 VSS cparasitic c=2f
+XWDT2 DT2 VSS cparasitic c=2f
+XWDT3 DT3 VSS cparasitic c=2f
+XWDT4 DT4 VSS cparasitic c=2f
+XWDT5 DT5 VSS cparasitic c=2f
+XWDT6 DT6 VSS cparasitic c=2f
+XWDT7 DT7 VSS cparasitic c=2f
+XWDT8 DT8 VSS cparasitic c=2f
+XWDT9 DT9 VSS cparasitic c=2f
+XWDT10 DT10 VSS cparasitic c=2f
+XWDT11 DT11 VSS cparasitic c=2f
+XWDT12 DT12 VSS cparasitic c=2f
+XWVH VH VSS cparasitic c=2f
+XWDM1 DM1 VSS cparasitic c=2f
+XWDM2 DM2 VSS cparasitic c=2f
+XWDM3 DM3 VSS cparasitic c=2f
+XWVL VL VSS cparasitic c=2f
+XWDB1 DB1 VSS cparasitic c=2f
+XWDB2 DB2 VSS cparasitic c=2f
+XWDB3 DB3 VSS cparasitic c=2f
+XWDB4 DB4 VSS cparasitic c=2f
+XWDB5 DB5 VSS cparasitic c=2f
+XWDB6 DB6 VSS cparasitic c=2f
+XWDB7 DB7 VSS cparasitic c=2f
+XWDB8 DB8 VSS cparasitic c=2f
+XWDB9 DB9 VSS cparasitic c=2f
+XWDB10 DB10 VSS cparasitic c=2f
+XWDB11 DB11 VSS cparasitic c=2f
+XWDB12 DB12 VSS cparasitic c=2f
+XWDB13 DB13 VSS cparasitic c=2f
 .ends trimdac
