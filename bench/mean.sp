@@ -35,6 +35,9 @@ RT2 trim2 0 1k
 RT3 trim3 0 1k
 RT4 trim4 0 1k
 XDUT vdd 0 inp inn vrefp vrefn vcm vcmi ibias clk rst cal trim0 trim1 trim2 trim3 trim4 dout mindal
+* DC hint for the operating point at t = 0: the dynamic CMFBs' control nodes have no DC path
+* (notes/op-cmfb-nodeset.md).
+.nodeset v(xdut.xota1.ctrl)=0.5 v(xdut.xota2.ctrl)=0.5
 * DOUT drives about 100 fF of wiring to the counter.
 CDOUT dout 0 100f
 .save v(dout) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.x2p) v(xdut.x2n)
