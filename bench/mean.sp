@@ -1,10 +1,12 @@
 MINDAL mean bench: bitstream mean of the whole modulator at half-scale DC input
 * The whole mindal (ip/mindal.spice, every block as transistors) with INP - INN = +0.2 V
 * (half of the +-0.4 V differential full scale) through the sensor's 1 kOhm per side.
-* RST high from the start for 12 cycles (power-on reset: the dynamic CMFBs bring the output common
-* modes to VCM), released at the start of a P1 (12.25 us); then 32 settling cycles and 256 counted
+* The run starts from a dead circuit (uic: every node at 0 V, the supply on at t = 0; no DC
+* operating point, which failed at slow_cold: notes/op-cmfb-nodeset.md). RST is high from the
+* start for 20 cycles (power-on reset: the startup row allows 20 us for the common modes to
+* settle), released at the start of a P1 (20.25 us); then 32 settling cycles and 256 counted
 * cycles. DOUT is sampled at the middle of each P2 (y is valid through P2 and the next P1), so
-* decision n after release is read at 13.0 us + n * 1 us; the counted ones are n = 32..287.
+* decision n after release is read at 21.0 us + n * 1 us; the counted ones are n = 32..287.
 * Prints:
 *   ones           count of ones in the 256 counted decisions
 *   mean_fs        bitstream mean 2*ones/256 - 1 (in units of full scale; ideal 0.5)
@@ -26,7 +28,7 @@ RINP inp_s inp 1k
 VINN inn_s 0 {vcm - 0.1}
 RINN inn_s inn 1k
 * Controls from the start-up logic's drivers (1 kOhm).
-VRST rst_s 0 pwl(0 {vdd} 12.25u {vdd} 12.251u 0)
+VRST rst_s 0 pwl(0 {vdd} 20.25u {vdd} 20.251u 0)
 RRST rst_s rst 1k
 RCAL cal 0 1k
 RT0 trim0 0 1k
@@ -35,14 +37,11 @@ RT2 trim2 0 1k
 RT3 trim3 0 1k
 RT4 trim4 0 1k
 XDUT vdd 0 inp inn vrefp vrefn vcm vcmi ibias clk rst cal trim0 trim1 trim2 trim3 trim4 dout mindal
-* DC hint for the operating point at t = 0: the dynamic CMFBs' control nodes have no DC path
-* (notes/op-cmfb-nodeset.md).
-.nodeset v(xdut.xota1.ctrl)=0.5 v(xdut.xota2.ctrl)=0.5
 * DOUT drives about 100 fF of wiring to the counter.
 CDOUT dout 0 100f
 .save v(dout) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.x2p) v(xdut.x2n)
 + i(vsup) i(vrefp_s) i(vrefn_s) i(vcm_s) i(vcmi_s) v(vdd_src) v(vrefp_s) v(vrefn_s) v(vcm_s) v(vcmi_s)
-.tran 20n 300.3u
+.tran 20n 308.3u uic
 .control
 run
 meas tran vddv find v(vdd_src) at=1u
@@ -50,7 +49,7 @@ meas tran vcmiv find v(vcmi_s) at=1u
 let ones = 0
 let n = 0
 while n < 256
-  let ts = 45u + n*1u
+  let ts = 53u + n*1u
   meas tran yv find v(dout) at=$&ts
   if yv > vddv/2
     let ones = ones + 1
@@ -65,18 +64,18 @@ let prefp = -v(vrefp_s)*i(vrefp_s)
 let prefn = -v(vrefn_s)*i(vrefn_s)
 let pcm = -v(vcm_s)*i(vcm_s)
 let pcmi = -v(vcmi_s)*i(vcmi_s)
-meas tran psupa avg psup from=44.25u to=300.25u
-meas tran prefpa avg prefp from=44.25u to=300.25u
-meas tran prefna avg prefn from=44.25u to=300.25u
-meas tran pcma avg pcm from=44.25u to=300.25u
-meas tran pcmia avg pcmi from=44.25u to=300.25u
+meas tran psupa avg psup from=52.25u to=308.25u
+meas tran prefpa avg prefp from=52.25u to=308.25u
+meas tran prefna avg prefn from=52.25u to=308.25u
+meas tran pcma avg pcm from=52.25u to=308.25u
+meas tran pcmia avg pcmi from=52.25u to=308.25u
 let power_uw = 1e6*(abs(psupa) + abs(prefpa) + abs(prefna) + abs(pcma) + abs(pcmia))
 let u1 = v(xdut.o1n) - v(xdut.o1p)
 let u2 = v(xdut.o2p) - v(xdut.o2n)
-meas tran u1max max u1 from=44.25u to=300.25u
-meas tran u1min min u1 from=44.25u to=300.25u
-meas tran u2max max u2 from=44.25u to=300.25u
-meas tran u2min min u2 from=44.25u to=300.25u
+meas tran u1max max u1 from=52.25u to=308.25u
+meas tran u1min min u1 from=52.25u to=308.25u
+meas tran u2max max u2 from=52.25u to=308.25u
+meas tran u2min min u2 from=52.25u to=308.25u
 let u1_swing_v = abs(u1max)
 if abs(u1min) > u1_swing_v
   let u1_swing_v = abs(u1min)
@@ -90,7 +89,7 @@ let acc = 0
 let dev = 0
 let k = 0
 while k < 8
-  let tp = 50.5u + k*30u
+  let tp = 58.5u + k*30u
   meas tran vk find vx2 at=$&tp
   let acc = acc + vk
   if abs(vk - vcmiv) > dev

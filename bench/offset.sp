@@ -1,7 +1,9 @@
 MINDAL offset bench: untrimmed input-referred offset from first-integrator drift
 * Every block but the comparator (openloop.inc); CAL = 1 (Cs1 samples VCM on both sides), TRIM = 0.
-* RST is high from the start as a power-on reset, for 12 cycles, so that the dynamic CMFBs bring the
-* output common modes to VCM (they start where the operating point leaves their control nodes),
+* The run starts from a dead circuit (uic: every node at 0 V, the supply on at t = 0): a DC
+* operating point of this switched network with its floating CMFB control nodes failed in some
+* mismatch samples (notes/op-cmfb-nodeset.md). RST is high from the start as a power-on reset,
+* for 12 cycles, so that the dynamic CMFBs bring the output common modes to VCM,
 * and is released at the start of a P1 (12.25 us), as the calibration's resets are. y comes from the
 * bench and alternates 1, 0 so that the DAC charge cancels over each pair of cycles.
 * u1 = v(o1n) - v(o1p) (the loop state: Cint1 runs from X1P to O1N, so O1N rises with INP) then
@@ -30,7 +32,7 @@ VT4 trim4 0 0
 VY ybench_s 0 pulse({vdd} 0 {0.75*tclk+tydel} 1n 1n {tclk-1n} {2*tclk})
 RY ybench_s ybench 1k
 .save v(o1p) v(o1n) v(x1p) v(x1n) v(p1) v(p2) v(p1d) v(p2d)
-.tran 20n 30.6u
+.tran 20n 30.6u uic
 .control
 run
 let u1 = v(o1n) - v(o1p)

@@ -15,8 +15,3 @@ XW1N o1n 0 cparasitic c=15f
 XW2P o2p 0 cparasitic c=30f
 XW2N o2n 0 cparasitic c=30f
 XWBP vbp 0 cparasitic c=20f
-* DC hint for the operating point at t = 0: the dynamic CMFBs' control nodes (the second-stage
-* load gates) have no DC path, and in some mismatch samples at slow_cold the operating point
-* failed outright without a start near their working value (about VBP; notes/op-cmfb-nodeset.md).
-.nodeset v(xota1.ctrl)=0.5 v(xota2.ctrl)=0.5
-

@@ -2,11 +2,12 @@ MINDAL trim bench: trim correction of each code from first-integrator drift
 * The open-loop core as in the offset bench (openloop.inc; CAL = 1; y alternates 1, 0 from the
 * bench, so the DAC charge cancels over each pair of cycles). One transient steps the trim code
 * through 0, +1, -1, +2, -2, +4, -4, +8, -8, +15, -15, one code per 12-cycle segment k:
-*   A_k = 10.25 us + 12 us * k   RST rises and the code changes (the start of a P1)
+*   A_k = 18.25 us + 12 us * k   RST rises and the code changes (the start of a P1)
 *   R_k = A_k + 2 us             RST falls (start of a P1): two reset cycles per code
 *   u1 = v(o1n) - v(o1p) at R_k + 1.25 us and R_k + 9.25 us (middle of a P1, same y parity)
-* The first reset lasts from 0 to 12.25 us (power-on: the dynamic CMFBs settle the output common
-* modes). vos_k = du1 / (8 * b1) over the 8 cycles, input-referred (b1 = 1/4).
+* The run starts from a dead circuit (uic: every node at 0 V, the supply on at t = 0; no DC
+* operating point: notes/op-cmfb-nodeset.md). The first reset lasts from 0 to 20.25 us (power-on:
+* the startup row allows 20 us for the common modes to settle). vos_k = du1 / (8 * b1) over the 8 cycles, input-referred (b1 = 1/4).
 * Code c means TRIM4 = (c < 0), TRIM[3:0] = |c|; the port table promises a correction of
 * (-1)^TRIM4 * |c| * step added to the input, so corr(c) = vos(c) - vos(0) must carry the sign of c.
 * Prints offset0_mv (code 0), corr_p15_mv, corr_m15_mv, range_mv = min(corr(+15), -corr(-15))
@@ -18,25 +19,25 @@ MINDAL trim bench: trim correction of each code from first-integrator drift
 .param tydel = 15n
 RINP vcm inp 1k
 RINN vcm inn 1k
-VRST rst_s 0 pwl(0 {vdd} 12.25u {vdd} 12.251u 0 22.25u 0 22.251u {vdd} 24.25u {vdd} 24.251u 0
-+ 34.25u 0 34.251u {vdd} 36.25u {vdd} 36.251u 0 46.25u 0 46.251u {vdd} 48.25u {vdd} 48.251u 0
-+ 58.25u 0 58.251u {vdd} 60.25u {vdd} 60.251u 0 70.25u 0 70.251u {vdd} 72.25u {vdd} 72.251u 0
-+ 82.25u 0 82.251u {vdd} 84.25u {vdd} 84.251u 0 94.25u 0 94.251u {vdd} 96.25u {vdd} 96.251u 0
-+ 106.25u 0 106.251u {vdd} 108.25u {vdd} 108.251u 0 118.25u 0 118.251u {vdd} 120.25u {vdd} 120.251u 0
-+ 130.25u 0 130.251u {vdd} 132.25u {vdd} 132.251u 0)
+VRST rst_s 0 pwl(0 {vdd} 20.25u {vdd} 20.251u 0 30.25u 0 30.251u {vdd} 32.25u {vdd} 32.251u 0
++ 42.25u 0 42.251u {vdd} 44.25u {vdd} 44.251u 0 54.25u 0 54.251u {vdd} 56.25u {vdd} 56.251u 0
++ 66.25u 0 66.251u {vdd} 68.25u {vdd} 68.251u 0 78.25u 0 78.251u {vdd} 80.25u {vdd} 80.251u 0
++ 90.25u 0 90.251u {vdd} 92.25u {vdd} 92.251u 0 102.25u 0 102.251u {vdd} 104.25u {vdd} 104.251u 0
++ 114.25u 0 114.251u {vdd} 116.25u {vdd} 116.251u 0 126.25u 0 126.251u {vdd} 128.25u {vdd} 128.251u 0
++ 138.25u 0 138.251u {vdd} 140.25u {vdd} 140.251u 0)
 RRST rst_s rst 1k
 VCAL cal_s 0 {vdd}
 RCAL cal_s cal 1k
-* Trim bits, each changing at the A_k of the codes above (segment k starts at 10.25 + 12 k us):
+* Trim bits, each changing at the A_k of the codes above (segment k starts at 18.25 + 12 k us):
 *   k:     0  1  2  3  4  5  6  7  8  9   10
 *   code:  0 +1 -1 +2 -2 +4 -4 +8 -8 +15 -15
-VT0 t0_s 0 pwl(0 0 22.25u 0 22.251u {vdd} 46.25u {vdd} 46.251u 0 118.25u 0 118.251u {vdd})
-VT1 t1_s 0 pwl(0 0 46.25u 0 46.251u {vdd} 70.25u {vdd} 70.251u 0 118.25u 0 118.251u {vdd})
-VT2 t2_s 0 pwl(0 0 70.25u 0 70.251u {vdd} 94.25u {vdd} 94.251u 0 118.25u 0 118.251u {vdd})
-VT3 t3_s 0 pwl(0 0 94.25u 0 94.251u {vdd})
-VT4 t4_s 0 pwl(0 0 34.25u 0 34.251u {vdd} 46.25u {vdd} 46.251u 0 58.25u 0 58.251u {vdd}
-+ 70.25u {vdd} 70.251u 0 82.25u 0 82.251u {vdd} 94.25u {vdd} 94.251u 0 106.25u 0 106.251u {vdd}
-+ 118.25u {vdd} 118.251u 0 130.25u 0 130.251u {vdd})
+VT0 t0_s 0 pwl(0 0 30.25u 0 30.251u {vdd} 54.25u {vdd} 54.251u 0 126.25u 0 126.251u {vdd})
+VT1 t1_s 0 pwl(0 0 54.25u 0 54.251u {vdd} 78.25u {vdd} 78.251u 0 126.25u 0 126.251u {vdd})
+VT2 t2_s 0 pwl(0 0 78.25u 0 78.251u {vdd} 102.25u {vdd} 102.251u 0 126.25u 0 126.251u {vdd})
+VT3 t3_s 0 pwl(0 0 102.25u 0 102.251u {vdd})
+VT4 t4_s 0 pwl(0 0 42.25u 0 42.251u {vdd} 54.25u {vdd} 54.251u 0 66.25u 0 66.251u {vdd}
++ 78.25u {vdd} 78.251u 0 90.25u 0 90.251u {vdd} 102.25u {vdd} 102.251u 0 114.25u 0 114.251u {vdd}
++ 126.25u {vdd} 126.251u 0 138.25u 0 138.251u {vdd})
 RT0 t0_s trim0 1k
 RT1 t1_s trim1 1k
 RT2 t2_s trim2 1k
@@ -45,7 +46,7 @@ RT4 t4_s trim4 1k
 VY ybench_s 0 pulse({vdd} 0 {0.75*tclk+tydel} 1n 1n {tclk-1n} {2*tclk})
 RY ybench_s ybench 1k
 .save v(o1p) v(o1n)
-.tran 20n 141.6u
+.tran 20n 149.6u uic
 .control
 run
 let codes = vector(11)
@@ -64,8 +65,8 @@ let vos = vector(11)
 let u1 = v(o1n) - v(o1p)
 let i = 0
 while i < 11
-  let ta = 13.5u + i*12u
-  let tb = 21.5u + i*12u
+  let ta = 21.5u + i*12u
+  let tb = 29.5u + i*12u
   meas tran u1a find u1 at=$&ta
   meas tran u1b find u1 at=$&tb
   let vos[i] = 1000*(u1b - u1a)/(8*0.25)

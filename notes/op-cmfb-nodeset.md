@@ -10,8 +10,14 @@ Cause: each OTA's dynamic CMFB drives the second-stage load gates from a node th
 capacitors and gates (CTRL inside ota1 and ota2). At DC it has no path at all, so the solver
 has to find it from gmin alone, and with some mismatch draws it did not.
 
-Fix: the open-loop core (bench/openloop.inc, for the offset and trim benches) and the mean
-bench give `.nodeset` hints of 0.5 V (about VBP, the load gates' working value) on those two
-nodes. A nodeset only starts the DC solution there; the solution is the circuit's. The four
-samples then ran (offsets -1.71, 1.01, -0.87, 1.62 mV; vx_cm_v 0.302 to 0.304 V). The startup
-bench starts from 0 V (uic) and needs no operating point.
+First fix, not enough: `.nodeset` hints of 0.5 V (about VBP) on those two nodes. In scratch
+reruns of the four decks it worked; in the next CI run, with the trim divider's wire loads
+added, the operating point failed again in samples 5 and 7, and now in the mean bench at
+slow_cold too (it had converged there before): the DC solution of this network is fragile.
+
+Fix: no DC operating point at all. The offset, trim and mean benches start from a dead circuit
+(`uic`: every node at 0 V, the supply and references on at t = 0), as the startup bench does,
+and their power-on reset lasts long enough for the common modes to settle: 12.25 us in the
+offset bench (run at slow_cold, where the startup row settles in 4.2 us) and 20.25 us in the
+trim and mean benches (run at every corner; the startup row allows 20 us). A scratch rerun of
+sample 5 this way gave offset_mv 1.013 (1.013 with the nodeset) and vx_cm_v 0.3026 V.
