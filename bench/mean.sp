@@ -1,7 +1,7 @@
 MINDAL mean bench: bitstream mean of the whole modulator at half-scale DC input
 * The whole mindal (ip/mindal.spice, every block as transistors) with INP - INN = +0.2 V
 * (half of the +-0.4 V differential full scale) through the sensor's 1 kOhm per side.
-* The run starts from a dead circuit (uic: every node at 0 V, the supply on at t = 0; no DC
+* The run starts from a dead circuit (uic: every node at 0 V, the supply ramping to vdd in 1 us; no DC
 * operating point, which failed at slow_cold: notes/op-cmfb-nodeset.md). RST is high from the
 * start for 20 cycles (power-on reset: the startup row allows 20 us for the common modes to
 * settle), released at the start of a P1 (20.25 us); then 32 settling cycles and 256 counted
@@ -20,7 +20,8 @@ MINDAL mean bench: bitstream mean of the whole modulator at half-scale DC input
 *   vx2_cm_v       OTA2's summing-node common mode at the middle of P1, averaged over 8 cycles
 *                  of the counted window (finding R8: 0.30 +- 0.02 V)
 *   vx2_cm_dev_mv  the largest distance of those 8 samples from VCMI
-.include sources.inc
+.include supply_ramp.inc
+.include refs.inc
 .include ../ip/mindal.spice
 * Input: +0.2 V differential about VCM, 1 kOhm per side, 100 ps-free DC.
 VINP inp_s 0 {vcm + 0.1}

@@ -1,6 +1,6 @@
 MINDAL offset bench: untrimmed input-referred offset from first-integrator drift
 * Every block but the comparator (openloop.inc); CAL = 1 (Cs1 samples VCM on both sides), TRIM = 0.
-* The run starts from a dead circuit (uic: every node at 0 V, the supply on at t = 0): a DC
+* The run starts from a dead circuit (uic: every node at 0 V, the supply ramping to vdd in 1 us): a DC
 * operating point of this switched network with its floating CMFB control nodes failed in some
 * mismatch samples (notes/op-cmfb-nodeset.md). RST is high from the start as a power-on reset,
 * for 12 cycles, so that the dynamic CMFBs bring the output common modes to VCM,
@@ -11,7 +11,8 @@ MINDAL offset bench: untrimmed input-referred offset from first-integrator drift
 * vos = (u1 after 16 more cycles - u1) / (16 * b1), both at the middle of a P1 (u1 held, same y parity).
 * Prints offset_mv (signed, input-referred), offset_abs_mv, and vx_cm_v, the summing-node common mode
 * at the middle of the first P2 after RST is released (finding R1: VCMI +- 20 mV).
-.include sources.inc
+.include supply_ramp.inc
+.include refs.inc
 .include openloop.inc
 .param tydel = 15n
 * Inputs at VCM through the sensor's 1 kOhm; CAL disconnects them anyway.

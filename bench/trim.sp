@@ -5,7 +5,7 @@ MINDAL trim bench: trim correction of each code from first-integrator drift
 *   A_k = 18.25 us + 12 us * k   RST rises and the code changes (the start of a P1)
 *   R_k = A_k + 2 us             RST falls (start of a P1): two reset cycles per code
 *   u1 = v(o1n) - v(o1p) at R_k + 1.25 us and R_k + 9.25 us (middle of a P1, same y parity)
-* The run starts from a dead circuit (uic: every node at 0 V, the supply on at t = 0; no DC
+* The run starts from a dead circuit (uic: every node at 0 V, the supply ramping to vdd in 1 us; no DC
 * operating point: notes/op-cmfb-nodeset.md). The first reset lasts from 0 to 20.25 us (power-on:
 * the startup row allows 20 us for the common modes to settle). vos_k = du1 / (8 * b1) over the 8 cycles, input-referred (b1 = 1/4).
 * Code c means TRIM4 = (c < 0), TRIM[3:0] = |c|; the port table promises a correction of
@@ -14,7 +14,8 @@ MINDAL trim bench: trim correction of each code from first-integrator drift
 * (negative if the polarity is reversed), lsb_mv = (corr(+15) - corr(-15))/30, the bit weights
 * w1..w8_mv (half the difference of +-k), and sign_errors, the codes whose correction has the
 * wrong sign (second review, case 1).
-.include sources.inc
+.include supply_ramp.inc
+.include refs.inc
 .include openloop.inc
 .param tydel = 15n
 RINP vcm inp 1k

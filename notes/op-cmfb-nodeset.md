@@ -16,7 +16,9 @@ added, the operating point failed again in samples 5 and 7, and now in the mean 
 slow_cold too (it had converged there before): the DC solution of this network is fragile.
 
 Fix: no DC operating point at all. The offset, trim and mean benches start from a dead circuit
-(`uic`: every node at 0 V, the supply and references on at t = 0), as the startup bench does,
+(`uic`: every node at 0 V; the supply ramps from 0 to vdd in 1 us, bench/supply_ramp.inc, as
+the startup bench's does in 2 us; a supply simply on at t = 0 stopped the mean bench at its
+initial time point),
 and their power-on reset lasts long enough for the common modes to settle: 12.25 us in the
 offset bench (run at slow_cold, where the startup row settles in 4.2 us) and 20.25 us in the
 trim and mean benches (run at every corner; the startup row allows 20 us). A scratch rerun of
