@@ -8,7 +8,7 @@ schematic simulations (no block is drawn yet). "CI" means the sign-off run of
 
 | # | finding | test or run | result | status |
 |---|---|---|---|---|
-| R1 | RST shorting each Cint puts the OTA input common mode at VCM | int1 and int2 reset differentially (summing nodes to VCMI, outputs shorted); offset bench prints vx_cm_v at the first P2 after release; startup bench from 0 V | vx_cm_v 0.304 V at tt (sim, reltol 1e-3); 0.3016 to 0.3036 V over the 36 samples at slow_cold that ran in the first CI run (4 gave no operating point, notes/op-cmfb-nodeset.md). A two-cycle reset after power-up left 0.392 V: the CMFBs had not settled (notes/offset-cmfb-settle.md); benches now start with a 12-cycle power-on reset | met at tt; the 40-sample figure and the stage-3 count comparison (transistors against model over 64 cycles) stay open |
+| R1 | RST shorting each Cint puts the OTA input common mode at VCM | int1 and int2 reset differentially (summing nodes to VCMI, outputs shorted); offset bench prints vx_cm_v at the first P2 after release; startup bench from 0 V | vx_cm_v 0.304 V at tt (sim, reltol 1e-3); 0.3016 to 0.3036 V over the 36 samples at slow_cold that ran in the first CI run (4 gave no operating point, notes/op-cmfb-nodeset.md). A two-cycle reset after power-up left 0.392 V: the CMFBs had not settled (notes/offset-cmfb-settle.md); the offset, trim and mean benches now start from 0 V (uic, supply ramp) with a power-on reset of 12 (offset) or 20 cycles (trim, mean) | met at tt; the 40-sample figure and the stage-3 count comparison (transistors against model over 64 cycles) stay open |
 | R2 | hard-wired trim capacitors pass no net charge | trimdac: binary switched-capacitor branches on rppd taps; trim bench steps 0, +-1, +-2, +-4, +-8, +-15 in one run | range_mv 16.47 / 16.37 / 16.63, lsb_mv 1.099 / 1.091 / 1.109, weights 1.10, 2.20, 4.39, 8.79 mV at tt / slow_cold / fast_hot, sign_errors 0 (sim, reltol 1e-3) | met on the schematic |
 | R3 | calibration residual budget and truncating search | needs the model and the start-up logic | not built | open (stage 3; listed in signoff/pending) |
 | R4 | CMFB on the tail is positive feedback | cmfb drives the second-stage PMOS load gates; loop benches print cm_sign and cm_pm_deg; startup bench from 0 V | cm_sign +1 (negative feedback) and cm_pm_deg 131 to 133 deg for both OTAs at the three corners (sim); startup settle_us 12.2 / 4.2 / 15.2 us at tt / slow_cold / fast_hot (sim) | met on the schematic |
