@@ -37,8 +37,8 @@ All figures are schematic simulations (no block is drawn yet); none comes from t
 which is not built. "CI" is the sign-off run of `bash .ci/run`; "sim" is a recorded
 `signoff sim signoff/mindal.toml BENCH --corner C` run (doc/review.md lists them).
 
-Sign-off verdict of the last CI run: see the end of its log; it is **not SIGNOFF PASS**: the
-model, the calibration logic and its flow are not built (signoff/pending).
+"CI" figures come from the last clean-clone run of `bash .ci/run`. Its verdict is not SIGNOFF
+PASS: the model, the calibration logic and its flow are not built (signoff/pending).
 
 | row (specification) | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ model, the calibration logic and its flow are not built (signoff/pending).
 | ota1 CM loop phase margin | >= 45 deg | 131.5 | 131.3 | 132.3 | CI, ota1_loop, schematic |
 | ota2 phase margin (comparator load) | >= 60 deg | 76.2 | 82.4 | 71.3 | CI, ota2_loop, schematic |
 | ota2 CM loop phase margin | >= 45 deg | 133.1 | 133.4 | 129.5 | CI, ota2_loop, schematic |
-| untrimmed offset, 40 samples at slow_cold | <= 12 mV | | 3.52 worst of 36 (4 samples gave no operating point; fixed since, see notes/op-cmfb-nodeset.md) | | CI, offset, schematic |
+| untrimmed offset, 40 samples at slow_cold | <= 12 mV | | 3.51 worst of 40 (sigma 1.33) | | CI, offset, schematic |
 | trim range | >= 15 mV | 16.45 | 16.36 | 16.62 | CI, trim, schematic |
 | bitstream mean error, half-scale DC, 256 cycles | <= 2 %FS | 0.78 (191 ones) | 0 (192) | 0 (192) | CI, mean, schematic |
 | power, supply and references | <= 90 uW at tt | 25.8 | (23.3) | (29.6) | CI, mean, schematic |
@@ -57,8 +57,8 @@ model, the calibration logic and its flow are not built (signoff/pending).
 | calibrated offset, SNDR, model agreement, logic and flow rows | | not built | | | pending |
 
 Other figures of the same CI run (schematic): trim LSB 1.097 / 1.091 / 1.110 mV, sign errors
-0 at every corner; u1 and u2 swings 0.22 V and 0.22 to 0.25 V differential; OTA2's summing
-node common mode over P1 0.301 / 0.301 / 0.306 V (VCMI 0.30); ota1 10.9 uA, ota2 5.3 uA at
+0 at every corner; u1 and u2 swings 0.22 V and 0.22 to 0.245 V differential; OTA2's summing
+node common mode over P1 0.300 / 0.301 / 0.306 V (VCMI 0.30); ota1 10.9 uA, ota2 5.3 uA at
 tt. From design-time runs (signoff sim, schematic; doc/review.md): clkgen non-overlap 29.6 ns
 at tt, 23.8 ns at ff 1.32 V -40 C, 34.8 ns at slow_cold, 2.6 uW; comparator 0 errors at
 +-1 mV, 0.94 ns to resolve at tt, 0.11 uW.
@@ -80,7 +80,9 @@ at tt, 23.8 ns at ff 1.32 V -40 C, 34.8 ns at slow_cold, 2.6 uW; comparator 0 er
     make test          # all set-up (venv, gm/ID tables), the project's tests, then
                        # signoff run on each configuration in signoff/
 
-`bash .ci/run` installs what is missing, calls `make test` and prints signoff/pending.
+`bash .ci/run` installs what is missing, calls `make test` and prints signoff/pending and each
+bench's wall time. The last clean-clone run ended SIGNOFF OPEN in 42 minutes (make test 2549 s),
+the planted fault caught.
 
 ## Layout of the project
 
