@@ -29,22 +29,22 @@
 XMCIP CLKI CLK  VDD VDD sg13_lv_pmos w=0.6u l=0.13u  ; CLK inverted, for the latch's gates
 XMCIN CLKI CLK  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMT1N RST  CLKI LI  VSS sg13_lv_nmos w=0.3u l=0.13u  ; latch input gate: on while CLK is low
-XMT1P RST  CLK  LI  VDD sg13_lv_pmos w=0.3u l=0.13u
+XMT1P RST  CLK  LI  VDD sg13_lv_pmos w=0.3u l=0.13u  ; transmission gate: RST is a static level, so minimum devices
 XMI1P RLB  LI   VDD VDD sg13_lv_pmos w=0.6u l=0.13u  ; RLB = NOT RSTL
-XMI1N RLB  LI   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMI1N RLB  LI   VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; logic size
 XMI2P LF   RLB  VDD VDD sg13_lv_pmos w=0.3u l=0.13u  ; weak feedback inverter
-XMI2N LF   RLB  VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMI2N LF   RLB  VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; weak, so the input gate overrides it
 XMT2N LF   CLK  LI  VSS sg13_lv_nmos w=0.3u l=0.13u  ; feedback gate: on while CLK is high
-XMT2P LF   CLKI LI  VDD sg13_lv_pmos w=0.3u l=0.13u
+XMT2P LF   CLKI LI  VDD sg13_lv_pmos w=0.3u l=0.13u  ; minimum: it only holds LI
 XMKP1 CKN  CLK  VDD VDD sg13_lv_pmos w=0.6u l=0.13u  ; NAND2(CLK, RLB), logic size
-XMKP2 CKN  RLB  VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMKP2 CKN  RLB  VDD VDD sg13_lv_pmos w=0.6u l=0.13u  ; logic size
 XMKN1 CKN  CLK  KN  VSS sg13_lv_nmos w=0.6u l=0.13u  ; series NMOS twice as wide
-XMKN2 KN   RLB  VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMKN2 KN   RLB  VSS VSS sg13_lv_nmos w=0.6u l=0.13u  ; as XMKN1
 XMKIP CKE  CKN  VDD VDD sg13_lv_pmos w=1.2u l=0.13u  ; CKE driver: sub-ns edges into about 5 fF
 XMKIN CKE  CKN  VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XMRP  RSTB RST  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; RSTB clears the SR latch directly:
 * RST rises at a P1 start, while P1D is low, so Y never changes under a closed DAC drive.
-XMRN  RSTB RST  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMRN  RSTB RST  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; logic size
 * Tail switch: only a switch (the input pair limits the current); minimum length.
 XMT  T   CKE VSS VSS sg13_lv_nmos w=1u l=0.13u
 * Input pair at 0.6 V common mode: L = 0.5u for vth 0.36 V at slow_cold (0.54 V at L = 0.13u
@@ -84,8 +84,8 @@ XM13 Y   SN  NY  VSS sg13_lv_nmos w=1u l=0.13u
 XM14 NY  YB  VSS VSS sg13_lv_nmos w=1u l=0.13u
 XM15 YB  SP  VDD VDD sg13_lv_pmos w=1u l=0.13u
 XM16 YB  Y   VDD VDD sg13_lv_pmos w=1u l=0.13u
-XM16R YB RSTB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XM16R YB RSTB VDD VDD sg13_lv_pmos w=1u l=0.13u   ; third PMOS of the NAND3, as XM15/XM16
 XM17 YB  SP  NYB VSS sg13_lv_nmos w=1u l=0.13u
-XM18 NYB Y   NYR VSS sg13_lv_nmos w=1u l=0.13u
+XM18 NYB Y   NYR VSS sg13_lv_nmos w=1u l=0.13u     ; NAND3 stack, as XM17
 XM18R NYR RSTB VSS VSS sg13_lv_nmos w=1u l=0.13u   ; third NMOS of the NAND3 stack
 .ends comparator

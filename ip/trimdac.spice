@@ -81,7 +81,7 @@ XMBL TB T4B   VL VSS sg13_lv_nmos w=0.5u l=1u
 XMBH TB TRIM4 VH VSS sg13_lv_nmos w=0.5u l=1u
 
 * ---- Toggles: SWP = TA on P1D, TB on P1DB; SWN = TA on P2D, TB on P2DB (NMOS 0.5u/1u, 175 kOhm
-* worst; the brief overlap at the edges joins VH to VL through 350 kOhm for about a nanosecond) ----
+* worst; the short overlap at the edges joins VH to VL through 350 kOhm for about a nanosecond) ----
 XMPA SWP P1D  TA VSS sg13_lv_nmos w=0.5u l=1u
 XMPB SWP P1DB TB VSS sg13_lv_nmos w=0.5u l=1u
 XMNA SWN P2D  TA VSS sg13_lv_nmos w=0.5u l=1u

@@ -1,6 +1,7 @@
 # offset and trim benches: u1 read with the wrong sign
 
-Seen: the integrator helper's sign test found that bench/offset.sp and bench/trim.sp took u1
+Seen: a scratch sign test of int1 and int2 (ideal amplifiers in place of the OTAs, not
+committed) found that bench/offset.sp and bench/trim.sp took u1
 as v(o1p) - v(o1n). The loop state is u1 = v(o1n) - v(o1p): Cint1 runs from X1P (OTA1's INP)
 to O1N, so O1N rises with INP. The offset's sign would have been reversed (its magnitude was
 right), and the trim bench would have printed sign_errors = 10 and a negative range_mv for a
