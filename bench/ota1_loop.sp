@@ -1,27 +1,25 @@
-MINDAL ota1_loop: ota1 in int1's integrating (P2) network, loop gain, DC gain, CM loop, latch margin
-* The network of one side (architecture, int1; the other side mirrored):
-*   X1P: Cs1 = 2u to its P2 left-plate source (VREFP, an AC ground), 50 fF of trim caps to
-*        their taps (AC ground), Cint1 = 8u from X1P to O1N;
-*   O1P: Cs2 = 2u to VCMI (int2 samples u1 in P2), 0.2 pF PM load, 15 fF of wire.
-* Phases held static: P2 = vdd, P1 = 0 (ota1 integrates). ota1's CMFB then sits in its refresh
-* phase (Cs_cm between VCM and VBP), so the CM loop seen here is its continuous part, Cc_cm.
-*
-* Two copies of the circuit: copy 1 is ota1 itself (operating point, gain, differential loop
-* broken at its outputs, latch margin, supply current); copy 2 is ota1's two halves, ota1_core
-* and cmfb, wired as in ota1, so that the CM loop can be broken at CTRL.
-* Loop gains by Tian's double injection: T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)), run 1 a
-* voltage injection, run 2 a current injection into the loop-forward node of the break.
-*
-* Bench-only apparatus for the operating point (design review R5; the static network has no
-* DC path): each summing node held through 1 TOhm at VCMI; across each Cint 1 GOhm in series
-* with the common-mode charge Cint keeps (VCM - VCMI) and the swept differential offset vd/2;
-* CTRL held through 0.1 GOhm (1 TOhm loses to the load gates' tunnelling current, about
-* 20 pA) at OUT_cm - VCM + VBP + voff, the relation the switched CMFB keeps at equilibrium,
-* where voff (the switches' charge injection) comes from a short clocked transient of the same
-* deck: the CMFB clocked, the network static. The summing-node and Cint apparatus is open above
-* a few Hz (1 GOhm x 0.8 pF: 0.8 ms); the CTRL hold above about 5 kHz, where the CM loop gain is
-* still flat.
+* ----------------------------------------------------------------------------------------------
+* ota1_loop.sp: ota1 loop gain, DC gain, CM loop and latch margin
+* ----------------------------------------------------------------------------------------------
+* ---- Network (architecture, int1; one side, the other mirrored) ----
+* X1P: Cs1 2u to VREFP, 50 fF of trim caps to their taps, Cint1 8u to O1N.
+* O1P: Cs2 2u to VCMI (int2 samples u1 in P2), 0.2 pF PM load, 15 fF of wire.
+* Phases static: P2 = vdd, P1 = 0; the CMFB refreshes, so the CM loop runs through Cc_cm.
+* ---- Method ----
+* Copy 1: ota1 (operating point, gain, differential loop, latch margin, supply current).
+* Copy 2: ota1_core and cmfb wired as in ota1, so that the CM loop breaks at CTRL.
+* Tian's double injection: T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)).
+* ---- Operating-point apparatus (design review R5; no DC path in the static network) ----
+* Summing nodes: 1 TOhm to VCMI. Across each Cint: 1 GOhm from (VCM - VCMI) +- vd/2.
+* CTRL: 0.1 GOhm (gate leakage about 20 pA) from OUT_cm - VCM + VBP + voff, the CMFB's
+* equilibrium; voff (charge injection) from a short clocked transient of this deck.
+* Open above a few Hz (1 GOhm x 0.8 pF); the CTRL hold above about 5 kHz.
+* ---- Cells ----
+* bias: its own include (signoff/ota1.toml lists ota1 alone). ota1_core and cmfb for copy 2:
+* from ip/ota1.spice, whose ota1 signoff replaces by the listed (or extracted) cell.
 .include sources.inc
+.include ../ip/bias.spice
+.include ../ip/ota1.spice
 .param rhold = 1e12
 .param rfb = 1e9
 .param rctl = 1e8
@@ -71,8 +69,7 @@ XWP o1p 0 cparasitic c=15f
 XWN o1n 0 cparasitic c=15f
 .ends net1
 
-* --- Copy 1: ota1 itself, in its network: operating point, DC gain, differential loop, latch
-* margin, supply current (its own VDD source).
+* ---- Copy 1: ota1 in its network, on its own VDD source ----
 VIDD vdd vdda dc 0
 XOTA1 x1p x1n o1pa o1na vcm vbp p1 p1b p2 p2b vdda 0 ota1
 XNET x1p x1n o1p o1n vrefp vrefn vcmi net1
@@ -96,10 +93,9 @@ VOFF voff 0 dc 0
 BCTL ctlref 0 v = (v(o1pa) + v(o1na))/2 - v(vcm) + v(vbp) + v(voff)
 RHC ctlref xota1.ctrl {rctl}
 
-* --- Copy 2: ota1's two halves (ota1_core and cmfb, wired as in ota1) in the same network,
-* for the CM loop only, broken at CTRL: + on the load-gate side (cg), - on the CMFB's sense
-* node (cs). Same apparatus, its CTRL hold on the CMFB side of the break (it stands for the
-* switched caps' average, a sense path in parallel with Cc_cm); its own supply (not counted).
+* ---- Copy 2: ota1_core and cmfb, CM loop broken at CTRL ----
+* + on the load-gate side (cg), - on the CMFB's sense node (cs). Same apparatus; the CTRL hold
+* on the CMFB side (the switched caps' average, in parallel with Cc_cm). Own supply, not counted.
 XCORE2 y1p y1n q1pa q1na cg vbp vdd 0 ota1_core
 XCMFB2 q1pa q1na cs vcm vbp p2 p2b p1 p1b vdd 0 cmfb
 XNET2 y1p y1n q1pa q1na vrefp vrefn vcmi net1
@@ -120,8 +116,8 @@ RHC2 ctlref2 cs {rctl}
 
 .control
 set noaskquit
-* --- 1. Clocked transient (CMFB switching, network static): the CTRL offset voff that the
-* switches' charge injection and the gate leakage leave, against OUT_cm - VCM + VBP.
+* ---- 1. Clocked transient: voff ----
+* CMFB switching, network static: the CTRL offset left by charge injection and gate leakage.
 tran 5n 12u
 let vrel = v(xota1.ctrl) - ((v(o1pa) + v(o1na))/2 - v(vcm) + v(vbp))
 let ocm = (v(o1pa) + v(o1na))/2
@@ -131,7 +127,7 @@ meas tran vout_cm_tran avg ocm from=10u to=12u
 meas tran vx_cm_tran avg xcm from=10u to=12u
 set ptr = $curplot
 alter voff dc = $&voffm
-* --- 2. Operating point with the phases static.
+* ---- 2. Operating point, phases static ----
 op
 set pop = $curplot
 let vx_cm = (v(x1p) + v(x1n))/2
@@ -139,9 +135,9 @@ let vout_cm = (v(o1p) + v(o1n))/2
 let idd_ua = 1e6*i(vidd)
 let vctrl = v(xota1.ctrl)
 let vbpv = v(vbp)
-* --- 3. DC gain: the differential offset vd sets the output at vod = -vd (vd from -0.3 to 0.3 V,
-* the loop's range); at each point the OTA's own gain A = vod/vid at 10 Hz (below its dominant
-* pole, about 10 kHz; exact, unlike a difference of two sweep points), the worst one kept.
+* ---- 3. DC gain ----
+* vd sets vod = -vd over -0.3..0.3 V (the loop's range); at each point A = vod/vid at 10 Hz
+* (below the dominant pole, about 10 kHz); the worst kept.
 setplot const
 let gmin_lin = 1e12
 let gain0 = 0
@@ -162,7 +158,7 @@ foreach vdv -0.3 -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25 0.3
 end
 alter vd acmag = 0
 alter vd dc = 0
-* --- 4. Differential loop gain (Tian): run 1 voltage, run 2 current injection, antiphase.
+* ---- 4. Differential loop gain (Tian): voltage, then current injection, antiphase ----
 alter vbrp acmag = 1
 alter vbrn acmag = -1
 ac dec 40 10 1g
@@ -187,7 +183,7 @@ meas ac betc find betv at=fc
 set pdm = $curplot
 alter iinp acmag = 0
 alter iinn acmag = 0
-* --- 5. Common-mode loop gain through the CMFB's continuous part (Tian at CTRL, copy 2).
+* ---- 5. CM loop gain through the CMFB's continuous part (Tian at CTRL, copy 2) ----
 alter vbrc acmag = 1
 ac dec 40 10 1g
 set pv3 = $curplot
@@ -208,8 +204,8 @@ meas ac tcm_re10k find tcm_re at=10k
 meas ac tcm_mag10k find tcm_mag at=10k
 set pcm = $curplot
 alter iinc acmag = 0
-* --- 6. Latch margin of the load quad: summing nodes tied to VCMI (loop open), unit AC
-* currents into DA and then DB at 1 Hz (Cc open), Z from the node voltages, G = inverse of Z:
+* ---- 6. Latch margin of the load quad ----
+* Summing nodes to VCMI (loop open); 1 A into DA, then DB, at 1 Hz (Cc open); G = inverse of Z:
 * 1 - G12 G21/(G11 G22) = 1 - Zab Zba/(Zaa Zbb).
 alter rhp = 1
 alter rhn = 1
@@ -226,7 +222,7 @@ let zbb = v(xota1.xcore.db)
 let lm = 1 - ({$pza}.zba*zab)/({$pza}.zaa*zbb)
 let lmr = real(lm)
 set plm = $curplot
-* --- Figures.
+* ---- Figures ----
 setplot const
 let gain_db = 20*log10(gmin_lin)
 let gain0_db = 20*log10(gain0)
