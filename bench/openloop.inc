@@ -10,8 +10,8 @@ XOTA1 x1p x1n o1p o1n vcm vbp p1 p1b p2 p2b vdd 0 ota1
 XINT2 o1p o1n vcm vcmi vrefp vrefn x2p x2n o2p o2n p1 p1b p1d p1db p2 p2b p2d p2db p1dy p1dyb p1dn p1dnb rst vdd 0 int2
 XOTA2 x2p x2n o2p o2n vcm vbp p1 p1b p2 p2b vdd 0 ota2
 * The wire loads of the top (ip/mindal.spice), the comparator's input as a gate load on u2.
-XW1P o1p 0 cparasitic c=15f
-XW1N o1n 0 cparasitic c=15f
+XW1P o1p 0 cparasitic c=10f
+XW1N o1n 0 cparasitic c=10f
 XW2P o2p 0 cparasitic c=30f
 XW2N o2n 0 cparasitic c=30f
 XWBP vbp 0 cparasitic c=20f

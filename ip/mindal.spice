@@ -42,10 +42,10 @@ XMDP2 DOUT DB VDD VDD sg13_lv_pmos w=2u l=0.13u  ; 2 um PMOS: about 5 ns into 10
 XMDN2 DOUT DB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * Wire loads between blocks (estimates for a 200 um x 150 um core): about 0.1 fF/um on Metal2.
-XW1P O1P VSS cparasitic c=15f   ; u1 runs from OTA1 to int2 and the CMFB, about 150 um
-XW1N O1N VSS cparasitic c=15f
+XW1P O1P VSS cparasitic c=10f   ; u1 from the drawn ota1's edge to int2, about 100 um
+XW1N O1N VSS cparasitic c=10f   ;  (the CMFB's share is in ota1's extraction)
 XW2P O2P VSS cparasitic c=10f   ; u2 to the comparator, about 100 um
 XW2N O2N VSS cparasitic c=10f
 XWY  Y   VSS cparasitic c=15f   ; y from the comparator to clkgen and the DOUT buffer
-XWBP VBP VSS cparasitic c=20f   ; bias line to both OTAs
+XWBP VBP VSS cparasitic c=20f   ; bias line from bias to the edges of both OTAs
 .ends mindal
