@@ -45,6 +45,12 @@ CDOUT dout 0 100f
 .tran 20n 308.3u uic
 .control
 run
+* ---- A transient that stopped early prints no figure ----
+let tlast = time[length(time)-1]
+if tlast < 308.3u*0.999
+  echo "the transient stopped at $&tlast s: no figures"
+  quit 1
+end
 meas tran vddv find v(vdd_src) at=1u
 meas tran vcmiv find v(vcmi_s) at=1u
 let ones = 0

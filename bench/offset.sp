@@ -1,53 +1,79 @@
-MINDAL offset bench: untrimmed input-referred offset from first-integrator drift
-* Every block but the comparator (openloop.inc); CAL = 1 (Cs1 samples VCM on both sides), TRIM = 0.
-* The run starts from a dead circuit (uic: every node at 0 V, the supply ramping to vdd in 1 us): a DC
-* operating point of this switched network with its floating CMFB control nodes failed in some
-* mismatch samples (notes/op-cmfb-nodeset.md). RST is high from the start as a power-on reset,
-* for 12 cycles, so that the dynamic CMFBs bring the output common modes to VCM,
-* and is released at the start of a P1 (12.25 us), as the calibration's resets are. y comes from the
-* bench and alternates 1, 0 so that the DAC charge cancels over each pair of cycles.
-* u1 = v(o1n) - v(o1p) (the loop state: Cint1 runs from X1P to O1N, so O1N rises with INP) then
-* drifts by b1 * vos = vos/4 per cycle (architecture: u1[n+1] = u1[n] + b1*x - a1*y + b1*vos/VREF):
-* vos = (u1 after 16 more cycles - u1) / (16 * b1), both at the middle of a P1 (u1 held, same y parity).
-* Prints offset_mv (signed, input-referred), offset_abs_mv, and vx_cm_v, the summing-node common mode
-* at the middle of the first P2 after RST is released (finding R1: VCMI +- 20 mV).
+MINDAL offset bench: untrimmed offset and trim bit weights, one run
+* ------------------------------------------------------------------------------------------
+* offset.sp: untrimmed offset and trim bit weights from u1 drift
+* ------------------------------------------------------------------------------------------
+* ---- Timeline (start of a P1 = k + 0.25 us) ----
+*   0      supply ramps from 0 V (uic), RST high: power-on reset
+*   10.25  RST released (a release at 6.25 left the summing nodes 9 mV high and moved the
+*          offset by up to 5 mV: notes/offset-power-on-reset.md)
+*   12.5   u1 sampled (middle of a P1), code 0 drifts for 8 cycles
+*   20.25  code +1, 24.25 code -2, 28.25 code +4, 32.25 code -8, 4 cycles each, no RST
+*   36.5   last u1 sample
+* ---- Figures ----
+*   u1 = v(o1n) - v(o1p) drifts b1 * (vos + corr(c)) per cycle (b1 = 1/4); y alternates, so
+*   the DAC charge cancels over each even count of cycles.
+*   offset_mv  = du1(code 0) / (8 b1);  w<k>_mv = (du1(code) / (4 b1) - offset_mv) / code
+*   vx_cm_v    = summing-node common mode at the middle of the first P2 after release (R1)
 .include supply_ramp.inc
 .include refs.inc
 .include openloop.inc
-.param tydel = 15n
-* Inputs at VCM through the sensor's 1 kOhm; CAL disconnects them anyway.
+.include ydiv.inc
+
+* ---- Inputs: VCM through the sensor's 1 kOhm; CAL disconnects them ----
 RINP vcm inp 1k
 RINN vcm inn 1k
-* Digital controls from the start-up logic's drivers (1 kOhm, 1 ns edges); RST released at 12.25 us,
-* a CLK rising edge (the start of a P1).
-VRST rst_s 0 pwl(0 {vdd} 12.25u {vdd} 12.251u 0)
-RRST rst_s rst 1k
+
+* ---- Controls from the start-up logic's drivers: 1 kOhm, 1 ns edges ----
+VRST rst_s 0 pwl(0 {vdd} 10.25u {vdd} 10.251u 0)
+RRST rst_s rst   1k
 VCAL cal_s 0 {vdd}
-RCAL cal_s cal 1k
-VT0 trim0 0 0
-VT1 trim1 0 0
-VT2 trim2 0 0
-VT3 trim3 0 0
-VT4 trim4 0 0
-* y from the bench: changes 15 ns after CLK falls (after P1D falls, before P2D rises), 1 at the first P2.
-VY ybench_s 0 pulse({vdd} 0 {0.75*tclk+tydel} 1n 1n {tclk-1n} {2*tclk})
-RY ybench_s ybench 1k
-.save v(o1p) v(o1n) v(x1p) v(x1n) v(p1) v(p2) v(p1d) v(p2d)
-.tran 20n 30.6u uic
+RCAL cal_s cal   1k
+*          code:     +1 at 20.25        -2 at 24.25        +4 at 28.25        -8 at 32.25
+VT0  t0_s 0 pwl(0 0 20.25u 0 20.251u {vdd} 24.25u {vdd} 24.251u 0)
+VT1  t1_s 0 pwl(0 0 24.25u 0 24.251u {vdd} 28.25u {vdd} 28.251u 0)
+VT2  t2_s 0 pwl(0 0 28.25u 0 28.251u {vdd} 32.25u {vdd} 32.251u 0)
+VT3  t3_s 0 pwl(0 0 32.25u 0 32.251u {vdd})
+VT4  t4_s 0 pwl(0 0 24.25u 0 24.251u {vdd} 28.25u {vdd} 28.251u 0 32.25u 0 32.251u {vdd})
+RT0  t0_s trim0  1k
+RT1  t1_s trim1  1k
+RT2  t2_s trim2  1k
+RT3  t3_s trim3  1k
+RT4  t4_s trim4  1k
+
+.save v(o1p) v(o1n) v(x1p) v(x1n)
+.tran 20n 36.6u uic
 .control
 run
+* ---- A transient that stopped early prints no figure ----
+let tlast = time[length(time)-1]
+if tlast < 36.6u*0.999
+  echo "the transient stopped at $&tlast s: no figures"
+  quit 1
+end
 let u1 = v(o1n) - v(o1p)
-meas tran u1a find u1 at=14.5u
-meas tran u1b find u1 at=30.5u
-meas tran vxp find v(x1p) at=13.0u
-meas tran vxn find v(x1n) at=13.0u
-let offset_mv = 1000*(u1b - u1a)/(16*0.25)
+meas tran u1s0 find u1 at=12.5u
+meas tran u1s1 find u1 at=20.5u
+meas tran u1s2 find u1 at=24.5u
+meas tran u1s3 find u1 at=28.5u
+meas tran u1s4 find u1 at=32.5u
+meas tran u1s5 find u1 at=36.5u
+meas tran vxp  find v(x1p) at=11.0u
+meas tran vxn  find v(x1n) at=11.0u
+let offset_mv     = 1000*(u1s1 - u1s0)/(8*0.25)
 let offset_abs_mv = abs(offset_mv)
-let vx_cm_v = (vxp + vxn)/2
-let u1a_mv = 1000*u1a
+let w1_mv = (1000*(u1s2 - u1s1)/(4*0.25) - offset_mv)/1
+let w2_mv = (1000*(u1s3 - u1s2)/(4*0.25) - offset_mv)/(-2)
+let w4_mv = (1000*(u1s4 - u1s3)/(4*0.25) - offset_mv)/4
+let w8_mv = (1000*(u1s5 - u1s4)/(4*0.25) - offset_mv)/(-8)
+let vx_cm_v     = (vxp + vxn)/2
+let u1_start_mv = 1000*u1s0
 echo "offset_mv = $&offset_mv"
 echo "offset_abs_mv = $&offset_abs_mv"
+echo "w1_mv = $&w1_mv"
+echo "w2_mv = $&w2_mv"
+echo "w4_mv = $&w4_mv"
+echo "w8_mv = $&w8_mv"
 echo "vx_cm_v = $&vx_cm_v"
-echo "u1_start_mv = $&u1a_mv"
+echo "u1_start_mv = $&u1_start_mv"
 .endc
 .end

@@ -31,6 +31,12 @@ CDOUT dout 0 100f
 .tran 20n 40.2u uic
 .control
 run
+* ---- A transient that stopped early prints no figure ----
+let tlast = time[length(time)-1]
+if tlast < 40.2u*0.999
+  echo "the transient stopped at $&tlast s: no figures"
+  quit 1
+end
 let cx1 = (v(xdut.x1p) + v(xdut.x1n))/2
 let co1 = (v(xdut.o1p) + v(xdut.o1n))/2
 let cx2 = (v(xdut.x2p) + v(xdut.x2n))/2
