@@ -10,9 +10,9 @@
 * = 0.1 uW with the Y load, against a 1 uW budget.
 * Offset: the input pair, NMOS 3.9 mV um / sqrt(2u x 0.5u) = 3.9 mV sigma, plus the latch pair
 * referred through the pair's gain, a few mV in all against VREF*a2 = 100 mV (shaped by the loop).
-* Measured (bench/comparator.sp, strobed by clkgen): +-1 mV after -+100 mV decided right at tt,
-* slow_cold and fast_hot (and +-0.1 mV at tt: memory below 0.1 mV); strobe to Y settled 0.83 ns
-* tt, 1.67 ns slow_cold, 0.60 ns fast_hot; power 0.08 uW tt, 0.06 slow_cold, 0.22 fast_hot.
+* Measured (bench/comparator.sp, strobed by the plain-gate clkgen, sim): +-1 mV after -+100 mV
+* decided right at tt, slow_cold and fast_hot; strobe to Y settled 0.93 ns tt, 1.82 ns slow_cold,
+* 0.69 ns fast_hot; power 0.11 uW tt, 0.08 slow_cold, 0.32 fast_hot.
 *
 .subckt comparator INP INN CLK RST Y YB VDD VSS
 * Reset gating (notes/comparator-reset-metastable.md). While RST is high the int2 outputs are
