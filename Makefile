@@ -45,11 +45,11 @@ signoff: gmid layout
 test: pytest signoff
 
 # The main job: mean bench at typical (transistors, schematic), prints the bitstream mean and power.
-demo:
+demo: layout
 	$(SIGNOFF) sim signoff/mindal.toml mean --corner tt
 
 # Latch margin of both OTAs over 40 fixed-seed mismatch samples, both extreme corners.
-latch:
+latch: layout
 	$(SIGNOFF) sim signoff/mindal.toml ota1_loop --corner slow_cold --samples 40
 	$(SIGNOFF) sim signoff/mindal.toml ota2_loop --corner slow_cold --samples 40
 	$(SIGNOFF) sim signoff/mindal.toml ota1_loop --corner fast_hot --samples 40
@@ -59,7 +59,7 @@ latch:
 # recorded in doc/crossings.rst. Outside CI.
 XBENCHES  := ota1_loop ota2_loop comparator clkgen switches trim startup
 XCORNERS  := ff_hot_low ss_hot_low ff_cold_high ss_passives_bcs ff_passives_wcs
-crossings: $(addprefix crossings-,$(XBENCHES))
+crossings: layout $(addprefix crossings-,$(XBENCHES))
 crossings-%:
 	@mkdir -p build/crossings
 	@for c in $(XCORNERS); do \
@@ -68,7 +68,7 @@ crossings-%:
 	done
 
 # Comparator input-referred offset over 40 fixed-seed mismatch samples at slow_cold (a record).
-cmp-offset:
+cmp-offset: layout
 	@mkdir -p build/records
 	$(SIGNOFF) sim signoff/records/records.toml cmp_offset --corner slow_cold --samples 40 | tee build/records/cmp_offset_slow_cold_40.txt
 

@@ -1,38 +1,207 @@
-MINDAL: cases of the second review that held for the plan
-=========================================================
+..
+   ------------------------------------------------------------------------------------------
+   design_review.rst: MINDAL review table, findings against tests and runs
+   ------------------------------------------------------------------------------------------
 
-The second review of the plan found the cases below by reading; each was then checked on the
-circuit here. Only the cases that held against the plan as written are entered. The project's
-review table of the first review is doc/review.md.
+MINDAL design review table
+==========================
 
-1. Trim polarity
-----------------
+1. Scope
+--------
 
-The plan wrote the trim step as 2*Ct*(VA - VB)/Cs1 with tap B taken on P1D and tap A on P2D.
-In int1 the voltage on a sampling capacitor's left plate in P1 enters the integrator with a
-plus sign and the one in P2 with a minus sign (that is how the input x and the DAC y enter), so
-a branch on the X1P side adds 2*Ct*(VB - VA)/Cs1 to the input-referred offset: the plan's sign
-was the opposite of the port table's correction = (-1)^TRIM4 * TRIM[3:0] * step. With the
-plan's taps the logic would pick the wrong sign, keep every bit and end near 21.5 mV for a
-+5 mV offset, and a trim range taken as the smaller of two magnitudes would still read 16.5 mV.
+This table holds every finding of the reviews of MINDAL's plan: the first review (R1 to R11),
+the second review's cases that held against the circuit (C1, C2) and the review of the stage 2
+and 3 plan (S1 to S4), all from the design review of the plan, and the findings that the
+circuit itself raised here (N1 onwards). Each row gives the failing case, its severity, the fix
+or the reason for none, and the test or run that covers it with its result.
 
-What was built: the X1P-side branches take the higher tap VH on P1D and VL on P2D for
-TRIM4 = 0 (the X1N side and TRIM4 = 1 swap), so the step is 2*Ct*(VH - VL)/Cs1 > 0. The trim
-bench takes each code's correction with its sign, prints sign_errors (codes whose correction
-has the wrong sign) and a range_mv that is negative when the polarity is reversed; a planted
-fault (tests/faults/trim_sign_reversed.patch) reverses the polarity and must fail the
-trim_range row.
+2. Sources of the figures
+-------------------------
 
-2. OTA2 never simulated with mismatch
--------------------------------------
+Every figure below is a schematic simulation (ota1 is the one block drawn; its extracted
+figures are marked "extracted"); none comes from the model, which is not built yet. The runs
+are named as follows.
 
-The plan ran mismatch only in the offset bench, on OTA1, and printed OTA1's latch margin alone,
-gating nothing. OTA2 has the same cross-coupled load at about half the current; near weak
-inversion at -40 C a combined threshold error of about 12 mV removes its margin, and no row
-would see it.
+=========  =====================================================================================
+run        meaning
+=========  =====================================================================================
+CI         the sign-off run of the last clean-clone `bash .ci/run` (signoff run on each
+           configuration of signoff/)
+sim        one `signoff sim signoff/mindal.toml BENCH --corner C` run, recorded here
+crossings  `make crossings`, recorded in the crossings record (doc/crossings.rst)
+make X     another make target outside CI, recorded with its output
+=========  =====================================================================================
 
-What was built: both loop benches (ota1_loop, ota2_loop) print latch_margin_pct, from the 2x2
-small-signal conductance matrix at the two first-stage output nodes, found by two current
-injections at the operating point. The project's configuration adds two rows,
-ota1_latch_margin and ota2_latch_margin, at least 8 % in each of 40 fixed-seed mismatch samples
-at slow_cold.
+Severity: high, the block or a binding row fails; medium, a row's margin or a figure's meaning
+is at stake; low, cost or clarity.
+
+3. Table
+--------
+
+The table lists each finding once, in the order of the reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 18 5 22 25 10
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run, and its result
+     - status
+   * - R1
+     - RST shorting each Cint puts the OTA input common mode at VCM
+     - slow_cold: the PMOS pairs starve, about 20 spoilt cycles after every reset
+     - high
+     - differential RST: summing nodes to VCMI, outputs shorted, released at a P1 start
+     - offset bench prints vx_cm_v at the first P2 after release: vx_cm_v 0.3024 to 0.3032 V in the 37 of 40 samples at slow_cold that ran (CI); startup from 0 V: every common mode within 20 mV by 12.2 / 1.2 / 16.2 us at tt / slow_cold / fast_hot (CI)
+     - met; 3 offset samples stop in ngspice (N1); the stage-3 count comparison is open
+   * - R2
+     - trim capacitors hard-wired to the virtual ground pass no net charge
+     - every corner: trim range about 0
+     - high
+     - each trim bit a switched-capacitor branch like Cs1, on rppd divider taps
+     - trim bench (codes 0, +15, -15): range_mv 16.42 / 16.34 / 16.62, lsb_mv 1.102 / 1.093 / 1.110 at tt / slow_cold / fast_hot, sign_errors 0 (CI); 16.37 to 16.57 mV at the five crossings; offset bench bit weights (codes +1, -2, +4,
+       -8, 40 samples at slow_cold): w1 1.095 to 1.156, w2 1.108 to 1.140, w4 1.094 to 1.122, w8 1.084 to 1.099 mV (CI, 37 samples)
+     - met on the schematic
+   * - R3
+     - the calibration residual budget does not add up; a truncating search misses
+     - positive offsets up to about 2.3 mV after calibration
+     - high
+     - decide on d = ones - 512 with a symmetric tie rule, round at the end, saturate
+     - needs the model and the start-up logic: not built
+     - open (stage 3; signoff/pending)
+   * - R4
+     - a CMFB on the tail is positive feedback
+     - the outputs latch at a rail at power-up
+     - high
+     - the CMFB drives the second-stage PMOS load gates
+     - loop benches print cm_sign and cm_pm_deg; startup from 0 V: cm_sign +1 and cm_pm_deg 129.5 to 133.4 deg for both OTAs at the three corners (CI); startup row met at the three corners and the five crossings
+     - met on the schematic
+   * - R5
+     - the OTA loop benches have no DC operating point
+     - .op singular, gain and PM of a mis-biased OTA
+     - medium
+     - bench-only holds: summing nodes 1 TOhm to VCMI, 1 GOhm across each Cint, CTRL
+       0.1 GOhm at its transient value
+     - apparatus scaled by 10 at tt: gain +0.085 dB, PM -0.16 deg; held common modes 8 and
+       9 mV from the transient's at fast_hot (gate leakage), 0.7 and 0.9 mV at slow_cold
+       (sim, first cut)
+     - met; fast_hot margin thin (notes/ota-bench-leakage.md)
+   * - R6
+     - minimum-length transmission gates have a dead band at mid-rail
+     - slow_cold: mid-rail switches conduct sub-threshold
+     - high
+     - switch lengths from the threshold-against-length table; switch table bench
+     - switch bench: Cs1 settling error 0.67 to 33 ppm at the five crossings, worst input gate 27.5 kOhm at ss MOS with bcs passives (crossings)
+     - met on the schematic
+   * - R7
+     - a double-tail comparator into a NAND SR latch gives Q = !Q = 1 through P1
+     - both int2 DAC drives on: VREFP shorted to VREFN
+     - high
+     - StrongARM precharged high into a NAND latch; break-before-make drives
+     - comparator and clkgen benches: comparator 0 errors at +-1 mV after -+100 mV, resolve 0.93 / 1.82 / 0.69 ns (sim, plain-gate clkgen) and at the five crossings; y-gated drive overlap 0 ns at the three corners and the crossings (sim, crossings)
+     - met on the schematic
+   * - R8
+     - Cdac2 reset at VCM moves OTA2's input common mode to 0.40 V
+     - OTA2's tail headroom lost at slow_cold
+     - high
+     - every summing-node plate precharged to VCMI; Cdac2's outer plate to VCM
+     - mean bench prints vx2_cm_v over P1: vx2_cm_v from the mean bench of the last CI run: see the README
+     - met in the first cut (0.3005 / 0.3011 / 0.3063 V); this stage's figure in the README
+   * - R9
+     - the triode nulling resistor with its gate on a rail nearly turns off at slow_cold
+     - PM near or below 60 deg at slow_cold
+     - high
+     - Rz's gate from a replica; PM budget 65 deg at every corner
+     - ota1_loop, ota2_loop: ota1 pm_deg 76.8 / 80.9 / 72.6 deg at tt / slow_cold / fast_hot, extracted (CI, signoff/ota1.toml and the mindal configuration); 78.7 and 74.4 deg at ss 1.08 V 125 C and ff 1.32 V -40 C (sim, extracted); Rz 98 kOhm tt, 0.79 and 1.38 times that at slow_cold and fast_hot (sim); ota2 76.2 / 82.4 / 71.3 deg (CI)
+     - met: PM >= 65 deg at every corner and crossing (notes/ota1-pm-fast-hot.md); the plan's 56 dB gain missed at slow_cold and fast_hot (55.2 / 54.8 dB extracted, row 50 dB)
+   * - R10
+     - the cross-coupled load latches in some mismatch samples
+     - a railed OTA1 in one of 40 samples
+     - high
+     - gm_x/gm_d = 0.8 by width at equal length
+     - own rows ota1_latch_margin, ota2_latch_margin, 40 samples at slow_cold: least of 40 samples 43.6 % (ota1, extracted) and 42.5 % (ota2) at slow_cold (CI); 38.5 to 50.4 % at the five crossings (crossings)
+     - met
+   * - R11
+     - CI time was not budgeted
+     - CI over its time limit
+     - medium
+     - per-run times printed by .ci/run; the budget of section Budgets (CI time) of the plan
+     - .ci/run prints each simulation run's time, their total and the CPU seconds of make test; the last clean-clone run: mean about 2,100 s a corner, an offset sample 240 to 280 s, trim 242 to 257 s, startup 389 to 469 s (CI, 8 cores)
+     - open: about 18,000 CPU seconds against 7,200 (signoff/pending)
+   * - C1
+     - trim polarity: the plan's taps give the opposite sign to the port table
+     - the calibration keeps every bit and ends near 21.5 mV for a +5 mV offset
+     - high
+     - X1P-side branches take the higher tap VH on P1D for TRIM4 = 0
+     - trim bench prints sign_errors and a signed range_mv; planted fault
+       trim_sign_reversed must fail trim_range: trim_sign_reversed caught in the first cut's CI; its rerun is three trim runs of about 250 s (the plan aims at 60 s)
+     - met; fault bench time open (signoff/pending)
+   * - C2
+     - OTA2 never simulated with mismatch
+     - OTA2's quad latches unseen near weak inversion at -40 C
+     - high
+     - both loop benches print latch_margin_pct; own rows over 40 samples
+     - see R10
+     - met
+   * - S1
+     - a separate weight run per offset sample uses the whole CPU budget
+     - 40 x 300 s = 12,000 CPU-s against 7,200
+     - high
+     - one offset run per sample: power-on, code 0 drift, then codes +1, -2, +4, -8 without
+       RST (36.6 us)
+     - one offset run per sample, 36.6 us, 240 to 280 s each at reltol 1e-4 (CI); 40 x 260 = 10,400 CPU seconds against the plan's 2,600; a 6.25 us power-on reset moved the offset by up to 5 mV (notes/offset-power-on-reset.md)
+     - built; its time open (signoff/pending)
+   * - S2
+     - the mean bench cannot meet the 1,200 s cap of one run at reltol 1e-4
+     - 1,444 to 1,516 s a corner
+     - high
+     - the cause of the whole-loop timestep stop removed; the exit test at reltol 1e-3
+     - exit test not met: at reltol 1e-3 the whole loop stops at every clkgen tried; best run-through 5.1 s per simulated us (reltol 1e-3, trtol 0.3, 120 us at the three corners), which stops the offset bench; kept reltol 1e-4, trtol 1 at 7.6 s/us (sim; notes/sim-timestep-whole-loop.md, three attempts)
+     - open (signoff/pending)
+   * - S3
+     - the first calibration count can start before the common modes settle
+     - a wrong sign bit that the search cannot recover
+     - high
+     - the logic holds RST for at least 20 cycles after its own reset
+     - calibration bench: not built
+     - open (stage 3; signoff/pending)
+   * - S4
+     - the benches' fixed-delay y lands inside P2D once clkgen is faster
+     - VREFP joined to VREFN through int1's DAC drives every second cycle
+     - low
+     - y in the offset and trim benches from a kit flip-flop dividing P1DB by two
+       (bench/ydiv.inc)
+     - clkgen bench prints p1d_p2d_ns; offset and trim benches run with it: P1D fall to P2D rise 6.35 / 6.99 / 6.84 ns against strobe-to-Y 0.93 / 1.81 / 0.69 ns, ratio 3.9 to 9.9 at the three corners and the crossings (sim, crossings); the trim bench ran with the flip-flop y at every corner (CI)
+     - met; the flip-flop takes part in 3 offset stops (N1)
+   * - N1
+     - the whole-loop transient stops with "timestep too small" at reltol 1e-3, and 3 of 40
+       offset samples stop at reltol 1e-4
+     - offset_untrimmed not measured in samples 8, 10, 37 at slow_cold
+     - high
+     - not removed: a long Newton step through a resolving latch diverges (the kit's PSP 103 has
+       no voltage limiting) and ngspice retries from the diverged iterate; a fix belongs to
+       ngspice or the kit's model. Kept reltol 1e-4, trtol 1
+     - three attempts (circuit, step control, a limited model build) recorded in
+       notes/sim-timestep-whole-loop.md; breakpoints every 0.5 ns over the supply ramp moved,
+       not removed, the ramp stop (samples 1 to 12, sim)
+     - open (signoff/pending)
+   * - N2
+     - a long-channel delay stage driven by a fast edge kicks its output past the rails
+     - the first plain-gate clkgen's slow nodes swung from -0.45 V to 1.69 V at tt
+     - medium
+     - lengths tapered, each stage at most three times the one before
+     - worst kick 0.24 V (sim, notes/clkgen-plain-gates.md)
+     - met
+   * - N3
+     - single mismatch samples print a far lower OTA gain than the others
+     - ota2 gain_db 24.9 dB in one sample at ss MOS with bcs passives (crossings); ota1 -10.3 dB
+       in one sample at slow_cold (first cut, make latch)
+     - low
+     - none yet: the gain figure is judged at the corners, not per sample; the cause is not
+       found (the latch margin of the same samples is above 38 %)
+     - not investigated
+     - open

@@ -7,9 +7,11 @@ IHP SG13G2 sg13_lv devices at 1.2 V (1.08 to 1.32 V, -40 to 125 C), and trims it
 at every power-up (a signed 5-bit capacitive trim DAC; the start-up logic that searches the
 code is not built yet). Clock, references and bias current come from the chip.
 
-This is the first cut: every analog block at transistor level, the whole modulator working at
-typical, judged by the sign-off tool. The drawn ota1, the real-number model, the start-up logic
-and its flow, and the datasheet are not built yet (signoff/pending lists them).
+This is stage 2: every analog block at transistor level, the clock generator from plain gates,
+ota1 with its CMFB drawn (DRC clean, LVS matched, simulated extracted in every bench of the
+modulator), corners and mismatch closed on the schematic, judged by the sign-off tool. The
+real-number model, the start-up logic and its flow, and the datasheet are not built yet
+(signoff/pending lists them, with the CI time budget, which is not met).
 
 ## Block diagram
 
@@ -33,35 +35,37 @@ ip/mindal.spice.
 
 ## Results
 
-All figures are schematic simulations (no block is drawn yet); none comes from the model,
-which is not built. "CI" is the sign-off run of `bash .ci/run`; "sim" is a recorded
-`signoff sim signoff/mindal.toml BENCH --corner C` run (doc/review.md lists them).
-
-"CI" figures come from the last clean-clone run of `bash .ci/run`. Its verdict is not SIGNOFF
-PASS: the model, the calibration logic and its flow are not built (signoff/pending).
+"CI" is the clean-clone run of `bash .ci/run` made at the end of stage 2 (8 cores); "sim" a
+recorded `signoff sim` run; "crossings" the runs of doc/crossings.rst. ota1's figures are from
+its extracted layout; everything else is schematic. Nothing comes from the model, which is not
+built. That CI run did not end SIGNOFF OPEN: 3 of the 40 offset samples stopped in ngspice
+(notes/sim-timestep-whole-loop.md); the row is now listed in signoff/pending with the worst of
+the 37 that ran, and the model, calibration, logic and flow rows stay pending.
 
 | row (specification) | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| ota1 DC gain in its integrator network | >= 50 dB | 56.3 | 55.5 | 55.2 | CI, ota1_loop, schematic |
-| ota1 phase margin (Cs2 + 0.2 pF load) | >= 60 deg | 68.1 | 72.7 | 63.3 | CI, ota1_loop, schematic |
-| ota1 CM loop phase margin | >= 45 deg | 131.5 | 131.3 | 132.3 | CI, ota1_loop, schematic |
+| ota1 DC gain in its integrator network | >= 50 dB | 56.0 | 55.2 | 54.8 | CI, ota1_loop, extracted |
+| ota1 phase margin (Cs2 + 0.2 pF load) | >= 60 deg | 76.8 | 80.9 | 72.6 | CI, ota1_loop, extracted |
+| ota1 phase margin, drawn block alone | >= 60 deg | 76.8 | 80.9 | 72.6 | CI, signoff/ota1.toml, extracted |
+| ota1 CM loop phase margin | >= 45 deg | 131.2 | 131.3 | 131.6 | CI, ota1_loop, extracted |
 | ota2 phase margin (comparator load) | >= 60 deg | 76.2 | 82.4 | 71.3 | CI, ota2_loop, schematic |
 | ota2 CM loop phase margin | >= 45 deg | 133.1 | 133.4 | 129.5 | CI, ota2_loop, schematic |
-| untrimmed offset, 40 samples at slow_cold | <= 12 mV | | 3.51 worst of 40 (sigma 1.33) | | CI, offset, schematic |
-| trim range | >= 15 mV | 16.45 | 16.36 | 16.62 | CI, trim, schematic |
-| bitstream mean error, half-scale DC, 256 cycles | <= 2 %FS | 0.78 (191 ones) | 0 (192) | 0 (192) | CI, mean, schematic |
-| power, supply and references | <= 90 uW at tt | 25.8 | (23.3) | (29.6) | CI, mean, schematic |
-| start-up from 0 V to all common modes within 20 mV | <= 20 us | 12.2 | 4.2 | 15.2 | CI, startup, schematic |
-| ota1 latch margin, 40 samples at slow_cold (own row) | >= 8 % | | 44.0 worst | | CI, ota1_loop, schematic |
-| ota2 latch margin, 40 samples at slow_cold (own row) | >= 8 % | | 42.5 worst | | CI, ota2_loop, schematic |
+| untrimmed offset, 40 samples at slow_cold | <= 12 mV | | 4.08 worst of 37; 3 samples stopped | | CI, offset, schematic |
+| trim range | >= 15 mV | 16.42 | 16.34 | 16.62 | CI, trim, schematic |
+| bitstream mean error, half-scale DC, 256 cycles | <= 2 %FS | 0 (sim) | not recorded | not recorded | sim, mean at tt, schematic (the CI run was not finished when this was written) |
+| power, supply and references | <= 90 uW at tt | 24.2 (sim) | | | sim, mean at tt, schematic |
+| start-up from 0 V, common modes within 20 mV | <= 20 us | 12.2 | 1.2 | 16.2 | CI, startup, schematic |
+| ota1 latch margin, 40 samples (own row) | >= 8 % | | 43.6 worst | | CI, ota1_loop, extracted |
+| ota2 latch margin, 40 samples (own row) | >= 8 % | | 42.5 worst | | CI, ota2_loop, schematic |
+| clkgen non-overlap (own row, 3 to 40 ns) | 3..40 ns | 6.58 | 7.27 | 6.91 | sim, clkgen, schematic; 4.45 at ff 1.32 V -40 C |
+| clkgen P1D fall to P2D rise over strobe-to-Y (own row) | >= 2 | 6.80 | 3.87 | 9.90 | sim, clkgen, schematic |
 | calibrated offset, SNDR, model agreement, logic and flow rows | | not built | | | pending |
 
-Other figures of the same CI run (schematic): trim LSB 1.097 / 1.091 / 1.110 mV, sign errors
-0 at every corner; u1 and u2 swings 0.22 V and 0.22 to 0.245 V differential; OTA2's summing
-node common mode over P1 0.300 / 0.301 / 0.306 V (VCMI 0.30); ota1 10.9 uA, ota2 5.3 uA at
-tt. From design-time runs (signoff sim, schematic; doc/review.md): clkgen non-overlap 29.6 ns
-at tt, 23.8 ns at ff 1.32 V -40 C, 34.8 ns at slow_cold, 2.6 uW; comparator 0 errors at
-+-1 mV, 0.94 ns to resolve at tt, 0.11 uW.
+ota1 is drawn (layout/ota1.py, doc/ota1_layout.png): DRC clean and LVS matched in the sign-off
+run of signoff/ota1.toml, with the planted layout fault (the cross-coupled gates swapped)
+caught by LVS. Every block's shortest bench met its rows at the five crossings of the ranges
+(doc/crossings.rst). The comparator resolves in 0.93 / 1.82 / 0.69 ns with the plain-gate
+clkgen (sim); the offset bench's bit weights are 1.08 to 1.16 mV (CI, 37 samples).
 
 ## Tools this project needs
 
@@ -70,26 +74,35 @@ at tt, 23.8 ns at ff 1.32 V -40 C, 34.8 ns at slow_cold, 2.6 uW; comparator 0 er
   (signoff/mindal.limits.toml, included by signoff/mindal.toml) and holds each figure to the
   specification. Its last line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF
   OPEN means that everything that failed is on the pending list (signoff/pending).
-- ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), Python 3 with venv,
-  GNU make, patch.
+- ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), KLayout (the kit's
+  PCells draw ota1; signoff runs the kit's DRC, Magic and netgen for LVS and extraction),
+  Python 3 with venv, GNU make, patch.
 
 ## The two commands
 
     make demo          # the main job: the whole modulator at typical on a half-scale input;
                        # prints the bitstream mean (mean_fs, error_pct) and power_uw
-    make test          # all set-up (venv, gm/ID tables), the project's tests, then
-                       # signoff run on each configuration in signoff/
+    make test          # all set-up (venv, gm/ID tables, ota1's GDS), the project's tests,
+                       # then signoff run on each configuration in signoff/
 
-`bash .ci/run` installs what is missing, calls `make test` and prints signoff/pending and each
-bench's wall time. The last clean-clone run ended SIGNOFF OPEN in 42 minutes (make test 2549 s),
-the planted fault caught.
+`bash .ci/run` installs what is missing, calls `make test`, and prints signoff/pending, each
+simulation run's time with their total, and the CPU seconds of the whole of make test.
+The last clean-clone run was still running when this was written; by its run folders the simulations take about 18,000 CPU seconds
+against the plan's 7,200 (the mean bench about 2,100 s a corner against 1,200): the CI time
+budget is not met and stands in signoff/pending.
+
+Outside CI: `make latch` (latch margins over 40 samples at both extreme corners), `make -j4
+crossings` (each block's shortest bench at the crossings; doc/crossings.rst), `make
+cmp-offset` (the comparator's input-referred offset over 40 samples at slow_cold).
 
 ## Layout of the project
 
-ip/ blocks, bench/ ngspice decks, python/mindal/ gm/ID tables (product code, with tests in
-tests/), tests/cases/ inputs written here, tests/faults/ planted faults, signoff/ configuration,
-locked limits copy and pending list, doc/ review tables, notes/ design failures with cause and
-fix. Design starting point: "The design and implementation of Sigma-Delta modulator for audio
+ip/ blocks, bench/ ngspice decks, layout/ the drawing script of ota1, python/mindal/ gm/ID
+tables (product code, with tests in tests/), tests/cases/ inputs written here, tests/faults/
+planted faults, signoff/ configurations (mindal.toml kind models, ota1.toml kind analog), locked
+limits copies and pending list, signoff/records/ the configuration of the recorded runs outside
+CI, doc/ the review table (design_review.rst), the crossings record (crossings.rst) and the
+layout picture, notes/ design failures with cause and fix. Design starting point: "The design and implementation of Sigma-Delta modulator for audio
 band applications" (master's thesis, National Chiao Tung University, Department of
 Communication Engineering, 2009): its section 3.3 (system parameters: second-order CIFB, OSR 64,
 Cs1 = 0.2 pF) and section 4.2 (transistor-level design of the OTA, comparator and switches).

@@ -81,3 +81,22 @@ Offsets of the two samples that ran at both settings agree within 2 uV.
 So no setting tried is both faster and stop-free: the configuration keeps
 `method=gear reltol=1e-4 trtol=1`. The exit test (reltol 1e-3 at ngspice's trtol, 3 s/us or
 less) is not met.
+
+## The offset bench's stops on the supply ramp
+
+Seen: in a clean-clone CI run (reltol 1e-4, trtol 1, slow_cold) 3 of the 40 offset samples
+stopped: samples 8 and 37 at 0.46 us (the supply at about 0.5 V, the latches of clkgen and of
+the bench's flip-flop resolving for the first time), sample 10 at 2.0003 us (the flip-flop's
+reset released). Powering the flip-flop from a supply that is on from t = 0 moved the ramp stop
+to sample 3 (scratch).
+
+Cause: the divergence above, at the first resolution of each latch on a slow supply ramp,
+where the steps are long.
+
+Tried (scratch, samples 1 to 12 at slow_cold): the flip-flop without a reset, and a source
+connected to nothing that puts a breakpoint every 0.5 ns over the first 1.2 us, so that no step
+through the ramp is longer than 0.5 ns. Sample 8 then ran through, but sample 11 stopped at
+0.41 us: short steps alone do not cure the ramp stop.
+
+What stands: the bench as committed (flip-flop reset until 2 us); the row offset_untrimmed is
+listed in signoff/pending with its best figure, the worst of the 37 samples that ran.
