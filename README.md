@@ -87,13 +87,14 @@ clkgen (sim); the offset bench's bit weights are 1.08 to 1.16 mV (CI, 37 samples
 
 `bash .ci/run` installs what is missing, calls `make test`, and prints signoff/pending, each
 simulation run's time with their total, and the CPU seconds of the whole of make test.
-The last clean-clone run was still running when this was written; by its run folders the simulations take about 18,000 CPU seconds
-against the plan's 7,200 (the mean bench about 2,100 s a corner against 1,200): the CI time
+The last clean-clone run was still running when this was written; by its run folders the
+simulations take about 18,000 CPU seconds against the plan's 7,200 (the mean bench about 2,100 s a corner against 1,200): the CI time
 budget is not met and stands in signoff/pending.
 
 Outside CI: `make latch` (latch margins over 40 samples at both extreme corners), `make -j4
 crossings` (each block's shortest bench at the crossings; doc/crossings.rst), `make
-cmp-offset` (the comparator's input-referred offset over 40 samples at slow_cold).
+cmp-offset` (the comparator's input-referred offset over 40 samples at slow_cold; not run
+yet over the samples: its bench gave 0.07 mV at tt and 0.01 mV at slow_cold, nominal, sim).
 
 ## Layout of the project
 
