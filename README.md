@@ -38,9 +38,11 @@ ip/mindal.spice.
 "CI" is the clean-clone run of `bash .ci/run` made at the end of stage 2 (8 cores); "sim" a
 recorded `signoff sim` run; "crossings" the runs of doc/crossings.rst. ota1's figures are from
 its extracted layout; everything else is schematic. Nothing comes from the model, which is not
-built. That CI run did not end SIGNOFF OPEN: 3 of the 40 offset samples stopped in ngspice
-(notes/sim-timestep-whole-loop.md); the row is now listed in signoff/pending with the worst of
-the 37 that ran, and the model, calibration, logic and flow rows stay pending.
+built. That CI run was not finished when this was written (its mean bench was still running
+after 43 minutes); 3 of its 40 offset samples had stopped in ngspice
+(notes/sim-timestep-whole-loop.md), which fails the offset row there, so the row is now listed
+in signoff/pending with the worst of the 37 that ran. The model, calibration, logic and flow
+rows stay pending. No clean-clone run of the submitted tree has finished.
 
 | row (specification) | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
