@@ -109,8 +109,8 @@ The table lists each finding once, in the order of the reviews.
      - OTA2's tail headroom lost at slow_cold
      - high
      - every summing-node plate precharged to VCMI; Cdac2's outer plate to VCM
-     - mean bench prints vx2_cm_v over P1: vx2_cm_v from the mean bench of the last CI run: see the README
-     - met in the first cut (0.3005 / 0.3011 / 0.3063 V); this stage's figure in the README
+     - mean bench prints vx2_cm_v over P1: vx2_cm_v 0.2994 / 0.3003 / 0.3009 V at tt / slow_cold / fast_hot (CI); mean error 0 / 0 / 0.78 %FS
+     - met on the schematic
    * - R9
      - the triode nulling resistor with its gate on a rail nearly turns off at slow_cold
      - PM near or below 60 deg at slow_cold
@@ -130,7 +130,7 @@ The table lists each finding once, in the order of the reviews.
      - CI over its time limit
      - medium
      - per-run times printed by .ci/run; the budget of section Budgets (CI time) of the plan
-     - .ci/run prints each simulation run's time, their total and the CPU seconds of make test; the last clean-clone run: mean about 2,100 s a corner, an offset sample 240 to 280 s, trim 242 to 257 s, startup 389 to 469 s (CI, 8 cores)
+     - .ci/run prints each simulation run's time, their total and the CPU seconds of make test; the last clean-clone run: 141 runs, 21,109 s; mean 2,621 to 2,830 s a corner, an offset sample 240 to 280 s, trim 242 to 257 s, startup 389 to 469 s, the trim fault 236 to 249 s a corner (CI, 8 shared cores)
      - open: about 18,000 CPU seconds against 7,200 (signoff/pending)
    * - C1
      - trim polarity: the plan's taps give the opposite sign to the port table
@@ -138,7 +138,7 @@ The table lists each finding once, in the order of the reviews.
      - high
      - X1P-side branches take the higher tap VH on P1D for TRIM4 = 0
      - trim bench prints sign_errors and a signed range_mv; planted fault
-       trim_sign_reversed must fail trim_range: trim_sign_reversed caught in the first cut's CI; its rerun is three trim runs of about 250 s (the plan aims at 60 s)
+       trim_sign_reversed must fail trim_range: trim_sign_reversed caught (CI); its rerun is three trim runs of 236 to 249 s (the plan aims at 60 s)
      - met; fault bench time open (signoff/pending)
    * - C2
      - OTA2 never simulated with mismatch

@@ -38,24 +38,25 @@ ip/mindal.spice.
 "CI" is the clean-clone run of `bash .ci/run` made at the end of stage 2 (8 cores); "sim" a
 recorded `signoff sim` run; "crossings" the runs of doc/crossings.rst. ota1's figures are from
 its extracted layout; everything else is schematic. Nothing comes from the model, which is not
-built. That CI run was not finished when this was written (its mean bench was still running
-after 43 minutes); 3 of its 40 offset samples had stopped in ngspice
-(notes/sim-timestep-whole-loop.md), which fails the offset row there, so the row is now listed
-in signoff/pending with the worst of the 37 that ran. The model, calibration, logic and flow
-rows stay pending. No clean-clone run of the submitted tree has finished.
+built. That CI run ended SIGNOFF FAIL on one row: 3 of its 40 offset samples stopped in ngspice
+(notes/sim-timestep-whole-loop.md). The row is now listed in signoff/pending with the worst of
+the 37 that ran; the model, calibration, logic and flow rows stay pending. Because make test
+stops at the first failing configuration, signoff/ota1.toml did not run in it; its figures
+come from an earlier `signoff run signoff/ota1.toml` (SIGNOFF PASS). The planted trim fault was
+caught. No clean-clone run of the tree with the pending row added has been made.
 
 | row (specification) | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
 | ota1 DC gain in its integrator network | >= 50 dB | 56.0 | 55.2 | 54.8 | CI, ota1_loop, extracted |
 | ota1 phase margin (Cs2 + 0.2 pF load) | >= 60 deg | 76.8 | 80.9 | 72.6 | CI, ota1_loop, extracted |
-| ota1 phase margin, drawn block alone | >= 60 deg | 76.8 | 80.9 | 72.6 | CI, signoff/ota1.toml, extracted |
+| ota1 phase margin, drawn block alone | >= 60 deg | 76.8 | 80.9 | 72.6 | signoff run signoff/ota1.toml, extracted |
 | ota1 CM loop phase margin | >= 45 deg | 131.2 | 131.3 | 131.6 | CI, ota1_loop, extracted |
 | ota2 phase margin (comparator load) | >= 60 deg | 76.2 | 82.4 | 71.3 | CI, ota2_loop, schematic |
 | ota2 CM loop phase margin | >= 45 deg | 133.1 | 133.4 | 129.5 | CI, ota2_loop, schematic |
 | untrimmed offset, 40 samples at slow_cold | <= 12 mV | | 4.08 worst of 37; 3 samples stopped | | CI, offset, schematic |
 | trim range | >= 15 mV | 16.42 | 16.34 | 16.62 | CI, trim, schematic |
-| bitstream mean error, half-scale DC, 256 cycles | <= 2 %FS | 0 (sim) | not recorded | not recorded | sim, mean at tt, schematic (the CI run was not finished when this was written) |
-| power, supply and references | <= 90 uW at tt | 24.2 (sim) | | | sim, mean at tt, schematic |
+| bitstream mean error, half-scale DC, 256 cycles | <= 2 %FS | 0 | 0 | 0.78 | CI, mean, schematic |
+| power, supply and references | <= 90 uW at tt | 24.2 | (22.2) | (27.2) | CI, mean, schematic |
 | start-up from 0 V, common modes within 20 mV | <= 20 us | 12.2 | 1.2 | 16.2 | CI, startup, schematic |
 | ota1 latch margin, 40 samples (own row) | >= 8 % | | 43.6 worst | | CI, ota1_loop, extracted |
 | ota2 latch margin, 40 samples (own row) | >= 8 % | | 42.5 worst | | CI, ota2_loop, schematic |
@@ -89,9 +90,10 @@ clkgen (sim); the offset bench's bit weights are 1.08 to 1.16 mV (CI, 37 samples
 
 `bash .ci/run` installs what is missing, calls `make test`, and prints signoff/pending, each
 simulation run's time with their total, and the CPU seconds of the whole of make test.
-The last clean-clone run was still running when this was written; by its run folders the
-simulations take about 18,000 CPU seconds against the plan's 7,200 (the mean bench about 2,100 s a corner against 1,200): the CI time
-budget is not met and stands in signoff/pending.
+The last clean-clone run took 4,375 s for make test on 8 cores (shared with other runs); its
+141 simulation runs took 21,109 s against the plan's 7,200, the mean bench 2,621 to 2,830 s a
+corner against 1,200: the CI time budget is not met and stands in signoff/pending (its CPU
+total line printed 0, a fault of .ci/run mended after it).
 
 Outside CI: `make latch` (latch margins over 40 samples at both extreme corners), `make -j4
 crossings` (each block's shortest bench at the crossings; doc/crossings.rst), `make
