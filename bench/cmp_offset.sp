@@ -29,10 +29,19 @@ CSP  inp   0   0.4p
 CSN  inn   0   0.4p
 
 .save v(y) v(inp) v(inn) v(vdd)
-.tran 20n 104u
+* Maximum step 1 ns: at the 20 ns default, 9 of 40 samples at slow_cold stopped (timestep too
+* small) on the step after a strobe edge began; at 1 ns the first of them ran through
+* (notes/sim-timestep-whole-loop.md).
+.tran 20n 104u 0 1n
 
 .control
 run
+* ---- A transient that stopped early prints no figure ----
+let tlast = time[length(time)-1]
+if tlast < 104u*0.999
+  echo "the transient stopped at $&tlast s: no figures"
+  quit 1
+end
 let th = mean(v(vdd))/2
 let ud = v(inp) - v(inn)
 meas tran tup when v(y)=$&th rise=1 from=2.5u

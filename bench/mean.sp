@@ -22,6 +22,7 @@ MINDAL mean bench: bitstream mean of the whole modulator at half-scale DC input
 *   vx2_cm_dev_mv  the largest distance of those 8 samples from VCMI
 .include supply_ramp.inc
 .include refs.inc
+.include clock.inc
 .include ../ip/mindal.spice
 * Input: +0.2 V differential about VCM, 1 kOhm per side, 100 ps-free DC.
 VINP inp_s 0 {vcm + 0.1}
@@ -44,6 +45,10 @@ CDOUT dout 0 100f
 + i(vsup) i(vrefp_s) i(vrefn_s) i(vcm_s) i(vcmi_s) v(vdd_src) v(vrefp_s) v(vrefn_s) v(vcm_s) v(vcmi_s)
 .tran 20n 308.3u uic
 .control
+* ---- Tolerance: trtol 3 over the configuration's 1 (notes/sim-timestep-whole-loop.md) ----
+* 1.4 times faster; the same figures at tt, slow_cold and fast_hot (trtol 7 stopped at the
+* strobe, CLK fall + 4.7 ns).
+option trtol=3
 run
 * ---- A transient that stopped early prints no figure ----
 let tlast = time[length(time)-1]

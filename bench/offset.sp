@@ -3,21 +3,28 @@ MINDAL offset bench: untrimmed offset and trim bit weights, one run
 * offset.sp: untrimmed offset and trim bit weights from u1 drift
 * ------------------------------------------------------------------------------------------
 * ---- Timeline (start of a P1 = k + 0.25 us) ----
-*   0      supply ramps from 0 V (uic), RST high: power-on reset
+*   0      supply ramps from 0 V (uic), RST high: power-on reset; clock low until 1.25 us
 *   10.25  RST released (a release at 6.25 left the summing nodes 9 mV high and moved the
 *          offset by up to 5 mV: notes/offset-power-on-reset.md)
-*   12.5   u1 sampled (middle of a P1), code 0 drifts for 8 cycles
-*   20.25  code +1, 24.25 code -2, 28.25 code +4, 32.25 code -8, 4 cycles each, no RST
-*   36.5   last u1 sample
+*   12.5   u1 sampled (middle of a P1), code 0 drifts for 4 cycles
+*   16.25  code +1, 18.25 code -2, 20.25 code +4, 22.25 code -8, 2 cycles each, no RST
+*   24.5   last u1 sample
 * ---- Figures ----
 *   u1 = v(o1n) - v(o1p) drifts b1 * (vos + corr(c)) per cycle (b1 = 1/4); y alternates, so
 *   the DAC charge cancels over each even count of cycles.
-*   offset_mv  = du1(code 0) / (8 b1);  w<k>_mv = (du1(code) / (4 b1) - offset_mv) / code
+*   offset_mv  = du1(code 0) / (4 b1);  w<k>_mv = (du1(code) / (2 b1) - offset_mv) / code
 *   vx_cm_v    = summing-node common mode at the middle of the first P2 after release (R1)
 .include supply_ramp.inc
 .include refs.inc
 .include openloop.inc
 .include ydiv.inc
+
+* ---- Clock: as clock.inc, held low until the supply is up (first P1 at 1.25 us) ----
+* A power-on sequence gates the clock until the supply is good. With the clock running on
+* the ramp, ngspice stopped (timestep too small) in samples 8, 10 and 37 at slow_cold; held
+* low, they ran through (notes/sim-timestep-whole-loop.md).
+VCLK_S clk_s 0 pulse(0 {vdd} {tclk/4 + 1u} 1n 1n {tclk/2-1n} {tclk})
+RCLK   clk_s clk 50
 
 * ---- Inputs: VCM through the sensor's 1 kOhm; CAL disconnects them ----
 RINP vcm inp 1k
@@ -28,12 +35,12 @@ VRST rst_s 0 pwl(0 {vdd} 10.25u {vdd} 10.251u 0)
 RRST rst_s rst   1k
 VCAL cal_s 0 {vdd}
 RCAL cal_s cal   1k
-*          code:     +1 at 20.25        -2 at 24.25        +4 at 28.25        -8 at 32.25
-VT0  t0_s 0 pwl(0 0 20.25u 0 20.251u {vdd} 24.25u {vdd} 24.251u 0)
-VT1  t1_s 0 pwl(0 0 24.25u 0 24.251u {vdd} 28.25u {vdd} 28.251u 0)
-VT2  t2_s 0 pwl(0 0 28.25u 0 28.251u {vdd} 32.25u {vdd} 32.251u 0)
-VT3  t3_s 0 pwl(0 0 32.25u 0 32.251u {vdd})
-VT4  t4_s 0 pwl(0 0 24.25u 0 24.251u {vdd} 28.25u {vdd} 28.251u 0 32.25u 0 32.251u {vdd})
+*          code:     +1 at 16.25        -2 at 18.25        +4 at 20.25        -8 at 22.25
+VT0  t0_s 0 pwl(0 0 16.25u 0 16.251u {vdd} 18.25u {vdd} 18.251u 0)
+VT1  t1_s 0 pwl(0 0 18.25u 0 18.251u {vdd} 20.25u {vdd} 20.251u 0)
+VT2  t2_s 0 pwl(0 0 20.25u 0 20.251u {vdd} 22.25u {vdd} 22.251u 0)
+VT3  t3_s 0 pwl(0 0 22.25u 0 22.251u {vdd})
+VT4  t4_s 0 pwl(0 0 18.25u 0 18.251u {vdd} 20.25u {vdd} 20.251u 0 22.25u 0 22.251u {vdd})
 RT0  t0_s trim0  1k
 RT1  t1_s trim1  1k
 RT2  t2_s trim2  1k
@@ -41,30 +48,43 @@ RT3  t3_s trim3  1k
 RT4  t4_s trim4  1k
 
 .save v(o1p) v(o1n) v(x1p) v(x1n)
-.tran 20n 36.6u uic
+.tran 20n 24.6u uic
 .control
+* ---- Tolerances: the configuration's (trtol 1) through the ramp, trtol 3 after it ----
+* Through the ramp trtol 7 stopped 3 of 5 samples; after it, 5 of 40 stopped at trtol 7 on
+* the bench flip-flop's clock edges (notes/sim-timestep-whole-loop.md).
+stop when time > 3u
 run
+* A stop before the pause is final: a resume would start a second run from 0 s.
+let tramp = time[length(time)-1]
+if tramp < 3u
+  echo "the transient stopped at $&tramp s: no figures"
+  quit 1
+end
+delete all
+option trtol=3
+resume
 * ---- A transient that stopped early prints no figure ----
 let tlast = time[length(time)-1]
-if tlast < 36.6u*0.999
+if tlast < 24.6u*0.999
   echo "the transient stopped at $&tlast s: no figures"
   quit 1
 end
 let u1 = v(o1n) - v(o1p)
 meas tran u1s0 find u1 at=12.5u
-meas tran u1s1 find u1 at=20.5u
-meas tran u1s2 find u1 at=24.5u
-meas tran u1s3 find u1 at=28.5u
-meas tran u1s4 find u1 at=32.5u
-meas tran u1s5 find u1 at=36.5u
+meas tran u1s1 find u1 at=16.5u
+meas tran u1s2 find u1 at=18.5u
+meas tran u1s3 find u1 at=20.5u
+meas tran u1s4 find u1 at=22.5u
+meas tran u1s5 find u1 at=24.5u
 meas tran vxp  find v(x1p) at=11.0u
 meas tran vxn  find v(x1n) at=11.0u
-let offset_mv     = 1000*(u1s1 - u1s0)/(8*0.25)
+let offset_mv     = 1000*(u1s1 - u1s0)/(4*0.25)
 let offset_abs_mv = abs(offset_mv)
-let w1_mv = (1000*(u1s2 - u1s1)/(4*0.25) - offset_mv)/1
-let w2_mv = (1000*(u1s3 - u1s2)/(4*0.25) - offset_mv)/(-2)
-let w4_mv = (1000*(u1s4 - u1s3)/(4*0.25) - offset_mv)/4
-let w8_mv = (1000*(u1s5 - u1s4)/(4*0.25) - offset_mv)/(-8)
+let w1_mv = (1000*(u1s2 - u1s1)/(2*0.25) - offset_mv)/1
+let w2_mv = (1000*(u1s3 - u1s2)/(2*0.25) - offset_mv)/(-2)
+let w4_mv = (1000*(u1s4 - u1s3)/(2*0.25) - offset_mv)/4
+let w8_mv = (1000*(u1s5 - u1s4)/(2*0.25) - offset_mv)/(-8)
 let vx_cm_v     = (vxp + vxn)/2
 let u1_start_mv = 1000*u1s0
 echo "offset_mv = $&offset_mv"

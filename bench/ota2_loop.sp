@@ -136,6 +136,9 @@ let gain0 = 0
 alter vd acmag = 1
 foreach vdv -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5
   alter vd dc = $vdv
+  * Operating point first: an ac that starts from the previous point's solution landed on
+  * a wrong one in one sample (gain 17.6 at one point between 551 and 657; review N3).
+  op
   ac lin 1 10 10
   let ga = abs((v(o1p) - v(o1n))/(v(x1p) - v(x1n)))
   set cp = $curplot

@@ -1,5 +1,5 @@
-* MINDAL shared bench sources: references, bias current and clock,
-* each through a real source impedance and with real edges.
+* MINDAL shared bench sources: references and bias current,
+* each through a real source impedance (the clock: clock.inc).
 * vrefp, vrefn and vcm come from the corner (signoff); vcmi is the design value
 * of the OTA input common mode (architecture: Ports of mindal).
 .param vcmi = 0.30
@@ -24,6 +24,3 @@ CVCMI   vcmi 0 100p
 IBIAS_S ibias 0 1u
 RIBIAS  ibias 0 100meg
 
-* Clock: 1 MHz, 50 %, 1 ns edges, from a 50 ohm driver. P1 follows the high half.
-VCLK_S clk_s 0 pulse(0 {vdd} {tclk/4} 1n 1n {tclk/2-1n} {tclk})
-RCLK   clk_s clk 50

@@ -2,3 +2,4 @@
 * clock (refs.inc), each through a real source impedance and with real edges.
 .include supply.inc
 .include refs.inc
+.include clock.inc

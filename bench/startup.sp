@@ -1,7 +1,7 @@
 MINDAL startup bench: the whole modulator from a dead supply, every node at 0 V
 * The whole mindal (ip/mindal.spice). The supply ramps from 0 to the corner's vdd in 2 us through
 * the regulator's 1 ohm (it reaches 90 % at 1.8 us); every node starts at 0 V (uic). References,
-* bias current and clock come from the bench and run from t = 0 (refs.inc). The power-on reset
+* bias current and clock come from the bench and run from t = 0 (refs.inc, clock.inc). The power-on reset
 * holds RST high until 3.25 us, the start of a P1; then the modulator converts a zero input
 * (INP = INN = VCM through 1 kOhm).
 * The common modes of every OTA input (x1, x2) and output (o1, o2) are sampled at the middle of
@@ -10,6 +10,7 @@ MINDAL startup bench: the whole modulator from a dead supply, every node at 0 V
 * which every common mode stays within 20 mV of its steady value (the startup row).
 * Prints settle_us and the four steady common modes x1_cm_v, o1_cm_v, x2_cm_v, o2_cm_v.
 .include refs.inc
+.include clock.inc
 .include ../ip/mindal.spice
 VSUP vdd_src 0 pwl(0 0 2u {vdd})
 RSUP vdd_src vdd 1
@@ -30,6 +31,10 @@ CDOUT dout 0 100f
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.o1p) v(xdut.o1n) v(xdut.x2p) v(xdut.x2n) v(xdut.o2p) v(xdut.o2n)
 .tran 20n 40.2u uic
 .control
+* ---- Tolerance: trtol 3 over the configuration's 1 (notes/sim-timestep-whole-loop.md) ----
+* 1.4 times faster; the same figures at tt, slow_cold and fast_hot (trtol 7 stopped at the
+* strobe, CLK fall + 4.7 ns).
+option trtol=3
 run
 * ---- A transient that stopped early prints no figure ----
 let tlast = time[length(time)-1]

@@ -3,10 +3,10 @@ MINDAL trim bench: full-scale trim correction of both signs
 * trim.sp: trim range and polarity from u1 drift
 * ------------------------------------------------------------------------------------------
 * ---- Timeline (start of a P1 = k + 0.25 us) ----
-*   0      supply ramps from 0 V (uic), RST high: power-on reset (startup row: 20 us)
-*   20.25  RST released
-*   22.5   u1 sampled; code 0 for 4 cycles, 26.25 code +15, 30.25 code -15, no RST
-*   34.5   last u1 sample
+*   0      supply ramps from 0 V (uic), RST high: power-on reset; clock low until 1.25 us
+*   10.25  RST released (notes/offset-power-on-reset.md)
+*   12.5   u1 sampled; code 0 for 4 cycles, 16.25 code +15, 20.25 code -15, no RST
+*   24.5   last u1 sample
 * ---- Figures ----
 *   u1 = v(o1n) - v(o1p) drifts b1 * (vos + corr(c)) per cycle (b1 = 1/4; y alternates).
 *   corr(c)  = du1(c)/(4 b1) - du1(0)/(4 b1): the port table promises the sign of c
@@ -18,18 +18,25 @@ MINDAL trim bench: full-scale trim correction of both signs
 .include openloop.inc
 .include ydiv.inc
 
+* ---- Clock: as clock.inc, held low until the supply is up (first P1 at 1.25 us) ----
+* A power-on sequence gates the clock until the supply is good. With the clock running on
+* the ramp, ngspice stopped (timestep too small) in samples 8, 10 and 37 at slow_cold; held
+* low, they ran through (notes/sim-timestep-whole-loop.md).
+VCLK_S clk_s 0 pulse(0 {vdd} {tclk/4 + 1u} 1n 1n {tclk/2-1n} {tclk})
+RCLK   clk_s clk 50
+
 * ---- Inputs: VCM through the sensor's 1 kOhm; CAL disconnects them ----
 RINP vcm inp 1k
 RINN vcm inn 1k
 
 * ---- Controls from the start-up logic's drivers: 1 kOhm, 1 ns edges ----
-VRST rst_s 0 pwl(0 {vdd} 20.25u {vdd} 20.251u 0)
+VRST rst_s 0 pwl(0 {vdd} 10.25u {vdd} 10.251u 0)
 RRST rst_s rst   1k
 VCAL cal_s 0 {vdd}
 RCAL cal_s cal   1k
-*          magnitude 15 from 26.25; sign from 30.25
-VTM  tm_s 0 pwl(0 0 26.25u 0 26.251u {vdd})
-VT4  t4_s 0 pwl(0 0 30.25u 0 30.251u {vdd})
+*          magnitude 15 from 16.25; sign from 20.25
+VTM  tm_s 0 pwl(0 0 16.25u 0 16.251u {vdd})
+VT4  t4_s 0 pwl(0 0 20.25u 0 20.251u {vdd})
 RT0  tm_s trim0  1k
 RT1  tm_s trim1  1k
 RT2  tm_s trim2  1k
@@ -37,20 +44,32 @@ RT3  tm_s trim3  1k
 RT4  t4_s trim4  1k
 
 .save v(o1p) v(o1n)
-.tran 20n 34.6u uic
+.tran 20n 24.6u uic
 .control
+* ---- Tolerances: the configuration's (trtol 1) through the ramp, trtol 3 after it ----
+* As the offset bench (notes/sim-timestep-whole-loop.md).
+stop when time > 3u
 run
+* A stop before the pause is final: a resume would start a second run from 0 s.
+let tramp = time[length(time)-1]
+if tramp < 3u
+  echo "the transient stopped at $&tramp s: no figures"
+  quit 1
+end
+delete all
+option trtol=3
+resume
 * ---- A transient that stopped early prints no figure ----
 let tlast = time[length(time)-1]
-if tlast < 34.6u*0.999
+if tlast < 24.6u*0.999
   echo "the transient stopped at $&tlast s: no figures"
   quit 1
 end
 let u1 = v(o1n) - v(o1p)
-meas tran u1s0 find u1 at=22.5u
-meas tran u1s1 find u1 at=26.5u
-meas tran u1s2 find u1 at=30.5u
-meas tran u1s3 find u1 at=34.5u
+meas tran u1s0 find u1 at=12.5u
+meas tran u1s1 find u1 at=16.5u
+meas tran u1s2 find u1 at=20.5u
+meas tran u1s3 find u1 at=24.5u
 let offset0_mv  = 1000*(u1s1 - u1s0)/(4*0.25)
 let corr_p15_mv = 1000*(u1s2 - u1s1)/(4*0.25) - offset0_mv
 let corr_m15_mv = 1000*(u1s3 - u1s2)/(4*0.25) - offset0_mv

@@ -56,8 +56,8 @@ The table lists each finding once, in the order of the reviews.
      - slow_cold: the PMOS pairs starve, about 20 spoilt cycles after every reset
      - high
      - differential RST: summing nodes to VCMI, outputs shorted, released at a P1 start
-     - offset bench prints vx_cm_v at the first P2 after release: vx_cm_v 0.3024 to 0.3032 V in the 37 of 40 samples at slow_cold that ran (CI); startup from 0 V: every common mode within 20 mV by 12.2 / 1.2 / 16.2 us at tt / slow_cold / fast_hot (CI)
-     - met; 3 offset samples stop in ngspice (N1); the stage-3 count comparison is open
+     - offset bench prints vx_cm_v at the first P2 after release: vx_cm_v 0.3028 to 0.3036 V in the 38 of 40 samples at slow_cold that ran (sim); startup from 0 V: every common mode within 20 mV by 12.2 / 1.2 / 16.2 us at tt / slow_cold / fast_hot (CI)
+     - met; 2 offset samples stop in ngspice (N1); the stage-3 count comparison is open
    * - R2
      - trim capacitors hard-wired to the virtual ground pass no net charge
      - every corner: trim range about 0
@@ -151,16 +151,25 @@ The table lists each finding once, in the order of the reviews.
      - a separate weight run per offset sample uses the whole CPU budget
      - 40 x 300 s = 12,000 CPU-s against 7,200
      - high
-     - one offset run per sample: power-on, code 0 drift, then codes +1, -2, +4, -8 without
-       RST (36.6 us)
-     - one offset run per sample, 36.6 us, 240 to 280 s each at reltol 1e-4 (CI); 40 x 260 = 10,400 CPU seconds against the plan's 2,600; a 6.25 us power-on reset moved the offset by up to 5 mV (notes/offset-power-on-reset.md)
+     - one offset run per sample: power-on, code 0 drift for 4 cycles, then codes +1, -2, +4,
+       -8 for 2 cycles each without RST (24.6 us; the plan's 31 us, and the first cut's
+       36.6 us with 8 and 4 cycles, cut down); trtol 3 after the supply ramp
+     - 40 runs of 6 to 158 s, 5,397 s in all, against 40 x 260 s at 36.6 us and trtol 1
+       and the plan's 2,600 s (sim, 8 cores); offsets within 17 uV of the 36.6 us bench in five
+       samples; a 6.25 us power-on reset moved the offset by up to 5 mV
+       (notes/offset-power-on-reset.md)
      - built; its time open (signoff/pending)
    * - S2
      - the mean bench cannot meet the 1,200 s cap of one run at reltol 1e-4
      - 1,444 to 1,516 s a corner
      - high
-     - the cause of the whole-loop timestep stop removed; the exit test at reltol 1e-3
-     - exit test not met: at reltol 1e-3 the whole loop stops at every clkgen tried; best run-through 5.1 s per simulated us (reltol 1e-3, trtol 0.3, 120 us at the three corners), which stops the offset bench; kept reltol 1e-4, trtol 1 at 7.6 s/us (sim; notes/sim-timestep-whole-loop.md, three attempts)
+     - the cause of the whole-loop timestep stop removed; the exit test at reltol 1e-3. Not
+       found; the mean and startup benches run at trtol 3 instead of 1 (1.4 times faster, the
+       same figures)
+     - exit test not met: at reltol 1e-3 the whole loop stops at every setting tried (trtol 7
+       or 1, maximum step 1 ns); at reltol 1e-4 trtol 7 it stops at the strobe; trtol 3 ran the
+       308 us mean bench through at the three corners in 1,921 to 1,989 s on a loaded machine
+       (sim; notes/sim-timestep-whole-loop.md, attempts recorded there), above the 1,200 s cap
      - open (signoff/pending)
    * - S3
      - the first calibration count can start before the common modes settle
@@ -176,18 +185,22 @@ The table lists each finding once, in the order of the reviews.
      - y in the offset and trim benches from a kit flip-flop dividing P1DB by two
        (bench/ydiv.inc)
      - clkgen bench prints p1d_p2d_ns; offset and trim benches run with it: P1D fall to P2D rise 6.35 / 6.99 / 6.84 ns against strobe-to-Y 0.93 / 1.81 / 0.69 ns, ratio 3.9 to 9.9 at the three corners and the crossings (sim, crossings); the trim bench ran with the flip-flop y at every corner (CI)
-     - met; the flip-flop takes part in 3 offset stops (N1)
+     - met; the flip-flop's reset release is one of the 2 offset stops (N1)
    * - N1
-     - the whole-loop transient stops with "timestep too small" at reltol 1e-3, and 3 of 40
+     - the whole-loop transient stops with "timestep too small" at reltol 1e-3, and 2 of 40
        offset samples stop at reltol 1e-4
-     - offset_untrimmed not measured in samples 8, 10, 37 at slow_cold
+     - offset_untrimmed not measured in samples 11 and 33 at slow_cold (8, 10 and 37 in the
+       first cut, with the clock running over the ramp)
      - high
      - not removed: a long Newton step through a resolving latch diverges (the kit's PSP 103 has
        no voltage limiting) and ngspice retries from the diverged iterate; a fix belongs to
-       ngspice or the kit's model. Kept reltol 1e-4, trtol 1
-     - three attempts (circuit, step control, a limited model build) recorded in
-       notes/sim-timestep-whole-loop.md; breakpoints every 0.5 ns over the supply ramp moved,
-       not removed, the ramp stop (samples 1 to 12, sim)
+       ngspice or the kit's model. Kept reltol 1e-4 with trtol 1 over the supply ramp; trtol 3
+       after it (offset, trim) or throughout (mean, startup); the offset and trim benches hold
+       the clock low over the ramp, as a power-on sequence does
+     - attempts (circuit, step control, a limited model build, tolerance schedules, maximum
+       steps) recorded in notes/sim-timestep-whole-loop.md; with the clock held low samples
+       8, 10 and 37 ran through and samples 11 and 33 stopped (sim); the comparator record's
+       bench at a 1 ns maximum step: 1 of 40 stopped, against 9 of 40 at 20 ns (make cmp-offset)
      - open (signoff/pending)
    * - N2
      - a long-channel delay stage driven by a fast edge kicks its output past the rails
@@ -201,7 +214,9 @@ The table lists each finding once, in the order of the reviews.
      - ota2 gain_db 24.9 dB in one sample at ss MOS with bcs passives (crossings); ota1 -10.3 dB
        in one sample at slow_cold (first cut, make latch)
      - low
-     - none yet: the gain figure is judged at the corners, not per sample; the cause is not
-       found (the latch margin of the same samples is above 38 %)
-     - not investigated
-     - open
+     - the bench: each ac of the gain sweep found its operating point from the previous
+       point's solution and landed on a wrong one (17.6 at one offset between 551 and 657); an
+       op now precedes each ac (notes/ota-bench-gain-op.md)
+     - ota2 at ss_passives_bcs, 40 samples: 53.5 to 55.3 dB; ota1 at slow_cold, 40 samples,
+       extracted: 54.2 to 55.9 dB (sim)
+     - met

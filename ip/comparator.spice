@@ -9,7 +9,8 @@
 * side's NMOS is off), so the cell's power is switched charge only: about 60 fF x VDD^2 x f
 * = 0.1 uW with the Y load, against a 1 uW budget.
 * Offset: the input pair, NMOS 3.9 mV um / sqrt(2u x 0.5u) = 3.9 mV sigma, plus the latch pair
-* referred through the pair's gain, a few mV in all against VREF*a2 = 100 mV (shaped by the loop).
+* referred through the pair's gain, a few mV in all against VREF*a2 = 100 mV (shaped by the loop);
+* 6.2 mV sigma measured at slow_cold, -17.2 to +15.5 mV over 39 of 40 samples (make cmp-offset).
 * Measured (bench/comparator.sp, strobed by the plain-gate clkgen, sim): +-1 mV after -+100 mV
 * decided right at tt, slow_cold and fast_hot; strobe to Y settled 0.93 ns tt, 1.82 ns slow_cold,
 * 0.69 ns fast_hot; power 0.11 uW tt, 0.08 slow_cold, 0.32 fast_hot.

@@ -100,3 +100,70 @@ through the ramp is longer than 0.5 ns. Sample 8 then ran through, but sample 11
 
 What stands: the bench as committed (flip-flop reset until 2 us); the row offset_untrimmed is
 listed in signoff/pending with its best figure, the worst of the 37 samples that ran.
+
+## Second pass: where the time goes, and the tolerance levers
+
+Profile (mean deck at tt, first 30 us, `rusage all`, scratch copy, schematic with ota1
+extracted, `reltol=1e-4 trtol=1`): 1,396 equations, 24,791 accepted and 9,780 rejected time
+points, 120,231 Newton iterations, 209 s. Device loading took 186 s (89 %: about 1.5 ms an
+iteration, most of it the 315 PSP 103 instances), factorisation 14 s; KLU instead of Sparse
+1.3 saved 6 % (not taken). 90 % of the accepted points fall within 20 ns after a CLK edge, in
+three clusters (0.5 to 1, 5 to 7.5 and 11.5 to 13.5 ns: the clock generator's edges, the
+strobe and the DAC drives). So the cost is set by the points per edge, that is by the
+truncation tolerance, and by the device count; the matrix does not matter.
+
+Tolerances tried on the mean deck at tt from t = 0 (45 us unless said; the stops fall at the
+strobe, CLK fall + 4.7 ns, from the first cycles after RST is released at 20.25 us):
+
+| options | result | CPU per simulated us |
+|---|---|---|
+| `reltol=1e-4 trtol=1` (the configuration's) | 30 us through | 7.0 |
+| `reltol=1e-4` (trtol 7) | 30 us through; the 308 us bench stopped at 40.75 us (tt) and 57.26 us (fast_hot) | 3.8 |
+| `reltol=1e-4 trtol=3` | 45 us through | 5.3 (machine loaded) |
+| `method=trap reltol=1e-4 trtol=1` | 30 us through | 4.9 |
+| `reltol=1e-3` (trtol 7) | stopped at 20.75 us | 1.9 |
+| `reltol=1e-3 trtol=1` | stopped at 25.75 us | |
+| `reltol=1e-4`, maximum step 2 ns / 5 ns | stopped at 20.75 / 22.75 us | |
+| `reltol=1e-3`, maximum step 1 ns | stopped at 31.75 us | |
+
+The comparator alone (cmp_offset bench, slow_cold, 40 samples, 20 ns maximum step) stopped in
+9 samples, each on the first step after a strobe edge began: the step before was 20 ns long
+and the one that failed 0.1 ns, with the latch precharged and quiet. A 1 ns maximum step ran
+the first of them (sample 1) through; trtol 7, maxord 1 and reltol 1e-5 did not. The record
+bench keeps the 1 ns maximum step.
+
+The offset and trim benches have no comparator, only the clock generator's NAND pair and the
+bench's flip-flop. On them:
+- trtol 7 after a ramp at trtol 1: 5 of 40 samples stopped, each on a flip-flop clock edge
+  (P1DB rising, CLK fall + 5.5 ns, or falling, CLK rise + 12.6 ns);
+- trtol 7 from 0 s with the clock held low over the ramp: samples 2 and 3 stopped at 0.44 us
+  (the supply at 0.47 V), sample 4 at 2.26 us; so the ramp stop is not the clock's;
+- trtol 1 over the ramp, then trtol 3, with the clock held low until 1.25 us: 38 of 40 ran
+  through; sample 11 stopped at 0.41 us (the ramp) and sample 33 at 2.0003 us (the flip-flop's
+  reset released). With the clock running over the ramp, samples 8, 10 and 37 had stopped
+  instead; held low, those three ran through. A stopped sample moves, it does not go away.
+- offsets from the shortened bench (4 cycles of code 0, 2 cycles a code; 24.6 us) agree with
+  the 36.6 us bench (run at trtol 7 after the ramp) within 17 uV in five samples (2, 3, 8,
+  10, 37), the weight w8 within 3 uV; in samples 2 and 3 the weights w1 and w2 differ by up to
+  34 uV (2 cycles a code against 4: the code change's first cycle counts twice as much), 3 %
+  of a step;
+- trtol 3 from 0 s (clock held low): 7 of the first 27 samples stopped on the ramp, at 0.42
+  to 0.45 us. The ramp needs trtol 1.
+- ngspice trap: a stop before the `stop when` pause ends `run`, and the `resume` after it
+  starts a second transient from 0 s at the new tolerance; in samples 11 and 33 that second
+  run went through and printed figures. The benches now check the time reached before they
+  resume, and a stop there ends the run without figures.
+
+The whole loop at `reltol=1e-4 trtol=3` (scratch configuration, `signoff sim ... mean`, the
+full 308 us, schematic, ota1 extracted): tt, slow_cold and fast_hot ran through with the
+figures of trtol 1 to the last digit printed (192 / 192 / 193 ones, 24.22 / 22.16 / 27.22 uW,
+vx2_cm 0.2994 / 0.3003 / 0.3009 V), in 1,921 / 1,951 / 1,989 s with up to 11 runs on the 8
+cores, against 2,621 to 2,830 s at trtol 1 in the last CI run. The startup bench at trtol 3:
+12.2 / 1.2 / 16.2 us as before, 436 to 458 s.
+
+What stands: the configuration keeps `method=gear reltol=1e-4 trtol=1`; the mean and startup
+benches set trtol 3; the offset and trim benches hold the clock low over the ramp, run it at
+trtol 1 and go on at trtol 3 (trim: 16.42 / 16.34 / 16.62 mV as before, 115 s a corner against
+250). The exit test (reltol 1e-3 at ngspice's trtol, 3 s per simulated us) is not met, and the
+mean bench stays above the 1,200 s cap of one run: a CPU-time fix needs ngspice to restart a
+rejected step from the last accepted point, or the kit's PSP 103 to limit its voltages.
