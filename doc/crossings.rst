@@ -65,8 +65,10 @@ ff_passives_wcs   55.1         75.3 [72.6]      4.03         127.3         48.4 
 ================  ===========  ===============  ===========  ============  ==================
 
 One mismatch sample at ss_passives_bcs printed an ota2 gain of 24.9 dB against 54.3 dB
-nominal (a single-sample figure that gates nothing; its cause is not found: review table,
-finding N3).
+nominal. The cause was the bench: one ac of its gain sweep started from the previous point's
+solution and found a wrong operating point (review table, finding N3). With an op before each
+ac the 40 samples give 53.5 to 55.3 dB (signoff sim on signoff/records/records.toml, after
+commit 1cd3185).
 
 2.3 clkgen (own rows: non-overlap 3 to 40 ns, P1 to P1D and P2 to P2D >= 2 ns, window ratio
 >= 2, drive overlap 0, power <= 6 uW at tt)

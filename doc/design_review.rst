@@ -56,7 +56,7 @@ The table lists each finding once, in the order of the reviews.
      - slow_cold: the PMOS pairs starve, about 20 spoilt cycles after every reset
      - high
      - differential RST: summing nodes to VCMI, outputs shorted, released at a P1 start
-     - offset bench prints vx_cm_v at the first P2 after release: vx_cm_v 0.3028 to 0.3036 V in the 38 of 40 samples at slow_cold that ran (sim); startup from 0 V: every common mode within 20 mV by 12.2 / 1.2 / 16.2 us at tt / slow_cold / fast_hot (CI)
+     - offset bench prints vx_cm_v at the first P2 after release: vx_cm_v 0.3028 to 0.3036 V in the 38 of 40 samples at slow_cold that ran (CI); startup from 0 V: every common mode within 20 mV by 12.2 / 1.2 / 16.2 us at tt / slow_cold / fast_hot (CI)
      - met; 2 offset samples stop in ngspice (N1); the stage-3 count comparison is open
    * - R2
      - trim capacitors hard-wired to the virtual ground pass no net charge
@@ -154,8 +154,8 @@ The table lists each finding once, in the order of the reviews.
      - one offset run per sample: power-on, code 0 drift for 4 cycles, then codes +1, -2, +4,
        -8 for 2 cycles each without RST (24.6 us; the plan's 31 us, and the first cut's
        36.6 us with 8 and 4 cycles, cut down); trtol 3 after the supply ramp
-     - 40 runs of 6 to 158 s, 5,397 s in all, against 40 x 260 s at 36.6 us and trtol 1
-       and the plan's 2,600 s (sim, 8 cores); offsets within 17 uV of the 36.6 us bench in five
+     - 40 runs, 5,220 s in all (the 38 that ran through 121 to 153 s each), against 40 x 260 s
+       at 36.6 us and trtol 1 and the plan's 2,600 s (CI, 8 cores); offsets within 17 uV of the 36.6 us bench in five
        samples; a 6.25 us power-on reset moved the offset by up to 5 mV
        (notes/offset-power-on-reset.md)
      - built; its time open (signoff/pending)
@@ -169,7 +169,8 @@ The table lists each finding once, in the order of the reviews.
      - exit test not met: at reltol 1e-3 the whole loop stops at every setting tried (trtol 7
        or 1, maximum step 1 ns); at reltol 1e-4 trtol 7 it stops at the strobe; trtol 3 ran the
        308 us mean bench through at the three corners in 1,921 to 1,989 s on a loaded machine
-       (sim; notes/sim-timestep-whole-loop.md, attempts recorded there), above the 1,200 s cap
+       (sim) and 1,737 to 1,795 s in CI, above the 1,200 s cap (notes/sim-timestep-whole-loop.md,
+       attempts recorded there)
      - open (signoff/pending)
    * - S3
      - the first calibration count can start before the common modes settle

@@ -35,40 +35,43 @@ ip/mindal.spice.
 
 ## Results
 
-"CI" is the clean-clone run of `bash .ci/run` made at the end of stage 2 (8 cores); "sim" a
-recorded `signoff sim` run; "crossings" the runs of doc/crossings.rst. ota1's figures are from
-its extracted layout; everything else is schematic. Nothing comes from the model, which is not
-built. That CI run ended SIGNOFF FAIL on one row: 3 of its 40 offset samples stopped in ngspice
-(notes/sim-timestep-whole-loop.md). The row is now listed in signoff/pending with the worst of
-the 37 that ran; the model, calibration, logic and flow rows stay pending. Because make test
-stops at the first failing configuration, signoff/ota1.toml did not run in it; its figures
-come from an earlier `signoff run signoff/ota1.toml` (SIGNOFF PASS). The planted trim fault was
-caught. No clean-clone run of the tree with the pending row added has been made.
+"CI" is the clean-clone run of `bash .ci/run` at commit 254ccbb (8 cores, empty HOME; it ended
+SIGNOFF OPEN for signoff/mindal.toml and SIGNOFF PASS for signoff/ota1.toml, exit 0); "sim" a
+recorded `signoff sim` run; "crossings" the runs of doc/crossings.rst. ota1's figures, and every
+modulator bench's ota1, are from its extracted layout (signoff labels the rows "met on the
+schematic" because the other blocks are schematics); everything else is schematic. Nothing
+comes from the model, which is not built. The one transistor row not met is the untrimmed
+offset: 2 of its 40 samples stop in ngspice (notes/sim-timestep-whole-loop.md); it stands in
+signoff/pending with the worst of the 38 that ran, as do the model, calibration, logic and
+flow rows. The planted trim fault was caught (137 s).
 
 | row (specification) | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
 | ota1 DC gain in its integrator network | >= 50 dB | 56.0 | 55.2 | 54.8 | CI, ota1_loop, extracted |
 | ota1 phase margin (Cs2 + 0.2 pF load) | >= 60 deg | 76.8 | 80.9 | 72.6 | CI, ota1_loop, extracted |
-| ota1 phase margin, drawn block alone | >= 60 deg | 76.8 | 80.9 | 72.6 | signoff run signoff/ota1.toml, extracted |
+| ota1 phase margin, drawn block alone | >= 60 deg | 76.8 | 80.9 | 72.6 | CI, signoff/ota1.toml, extracted |
 | ota1 CM loop phase margin | >= 45 deg | 131.2 | 131.3 | 131.6 | CI, ota1_loop, extracted |
 | ota2 phase margin (comparator load) | >= 60 deg | 76.2 | 82.4 | 71.3 | CI, ota2_loop, schematic |
 | ota2 CM loop phase margin | >= 45 deg | 133.1 | 133.4 | 129.5 | CI, ota2_loop, schematic |
-| untrimmed offset, 40 samples at slow_cold | <= 12 mV | | 4.08 worst of 37; 3 samples stopped | | CI, offset, schematic |
-| trim range | >= 15 mV | 16.42 | 16.34 | 16.62 | CI, trim, schematic |
-| bitstream mean error, half-scale DC, 256 cycles | <= 2 %FS | 0 | 0 | 0.78 | CI, mean, schematic |
-| power, supply and references | <= 90 uW at tt | 24.2 | (22.2) | (27.2) | CI, mean, schematic |
-| start-up from 0 V, common modes within 20 mV | <= 20 us | 12.2 | 1.2 | 16.2 | CI, startup, schematic |
+| untrimmed offset, 40 samples at slow_cold | <= 12 mV | | 4.09 worst of 38; samples 11 and 33 stopped | | CI, offset, schematic with ota1 extracted |
+| trim range | >= 15 mV | 16.42 | 16.34 | 16.62 | CI, trim, schematic with ota1 extracted |
+| bitstream mean error, half-scale DC, 256 cycles | <= 2 %FS | 0 | 0 | 0.78 | CI, mean, schematic with ota1 extracted |
+| power, supply and references | <= 90 uW at tt | 24.2 | (22.2) | (27.2) | CI, mean, schematic with ota1 extracted |
+| start-up from 0 V, common modes within 20 mV | <= 20 us | 12.2 | 1.2 | 16.2 | CI, startup, schematic with ota1 extracted |
 | ota1 latch margin, 40 samples (own row) | >= 8 % | | 43.6 worst | | CI, ota1_loop, extracted |
 | ota2 latch margin, 40 samples (own row) | >= 8 % | | 42.5 worst | | CI, ota2_loop, schematic |
-| clkgen non-overlap (own row, 3 to 40 ns) | 3..40 ns | 6.58 | 7.27 | 6.91 | sim, clkgen, schematic; 4.45 at ff 1.32 V -40 C |
-| clkgen P1D fall to P2D rise over strobe-to-Y (own row) | >= 2 | 6.80 | 3.87 | 9.90 | sim, clkgen, schematic |
+| clkgen non-overlap (own row, 3 to 40 ns) | 3..40 ns | 6.58 | 7.27 | 6.91 | CI, clkgen, schematic; 4.45 at ff 1.32 V -40 C (crossings) |
+| clkgen P1D fall to P2D rise over strobe-to-Y (own row) | >= 2 | 6.80 | 3.87 | 9.90 | CI, clkgen, schematic |
 | calibrated offset, SNDR, model agreement, logic and flow rows | | not built | | | pending |
 
-ota1 is drawn (layout/ota1.py, doc/ota1_layout.png): DRC clean and LVS matched in the sign-off
-run of signoff/ota1.toml, with the planted layout fault (the cross-coupled gates swapped)
-caught by LVS. Every block's shortest bench met its rows at the five crossings of the ranges
-(doc/crossings.rst). The comparator resolves in 0.93 / 1.82 / 0.69 ns with the plain-gate
-clkgen (sim); the offset bench's bit weights are 1.08 to 1.16 mV (CI, 37 samples).
+ota1 is drawn (layout/ota1.py, doc/ota1_layout.png): DRC clean and LVS matched in CI, with the
+planted layout fault (the cross-coupled gates swapped) caught by LVS. Every block's shortest
+bench met its rows at the five crossings of the ranges (doc/crossings.rst). In CI the offset
+bench's bit weights were 1.08 to 1.22 mV over the 38 samples, and the summing-node common mode
+after release 0.3028 to 0.3036 V; the OTA gains over 40 samples at slow_cold 54.2 to 55.9 dB
+(ota1) and 53.5 to 55.3 dB (ota2). The comparator's input-referred offset at slow_cold is
+6.2 mV sigma, -17.2 to +15.5 mV over 39 of 40 samples (one stopped; make cmp-offset,
+doc/runs/cmp_offset_slow_cold_40.txt); the loop shapes it, and no row uses it.
 
 ## Tools this project needs
 
@@ -90,15 +93,16 @@ clkgen (sim); the offset bench's bit weights are 1.08 to 1.16 mV (CI, 37 samples
 
 `bash .ci/run` installs what is missing, calls `make test`, and prints signoff/pending, each
 simulation run's time with their total, and the CPU seconds of the whole of make test.
-The last clean-clone run took 4,375 s for make test on 8 cores (shared with other runs); its
-141 simulation runs took 21,109 s against the plan's 7,200, the mean bench 2,621 to 2,830 s a
-corner against 1,200: the CI time budget is not met and stands in signoff/pending (its CPU
-total line printed 0, a fault of .ci/run mended after it).
+In the CI run above make test took 2,654 s of wall time on 8 cores; its 144 simulation runs
+took 12,666 s (the CPU total of make test: 12,712 s) against the plan's 7,200 s, and the mean
+bench 1,737 to 1,795 s a corner against the 1,200 s cap of one run (offset: 40 runs, 5,220 s;
+startup 3 x 220 s; trim 3 x 120 s and the fault's 3 reruns 393 s). The CI time budget is not
+met and stands in signoff/pending, with the whole-loop exit test (notes/sim-timestep-whole-loop.md).
 
 Outside CI: `make latch` (latch margins over 40 samples at both extreme corners), `make -j4
 crossings` (each block's shortest bench at the crossings; doc/crossings.rst), `make
-cmp-offset` (the comparator's input-referred offset over 40 samples at slow_cold; not run
-yet over the samples: its bench gave 0.07 mV at tt and 0.01 mV at slow_cold, nominal, sim).
+cmp-offset` (the comparator's input-referred offset over 40 samples at slow_cold; its
+record is doc/runs/cmp_offset_slow_cold_40.txt).
 
 ## Layout of the project
 
@@ -106,7 +110,8 @@ ip/ blocks, bench/ ngspice decks, layout/ the drawing script of ota1, python/min
 tables (product code, with tests in tests/), tests/cases/ inputs written here, tests/faults/
 planted faults, signoff/ configurations (mindal.toml kind models, ota1.toml kind analog), locked
 limits copies and pending list, signoff/records/ the configuration of the recorded runs outside
-CI, doc/ the review table (design_review.rst), the crossings record (crossings.rst) and the
+CI, doc/ the review table (design_review.rst), the crossings record (crossings.rst), records of
+sweeps outside CI (runs/) and the
 layout picture, notes/ design failures with cause and fix. Design starting point: "The design and implementation of Sigma-Delta modulator for audio
 band applications" (master's thesis, National Chiao Tung University, Department of
 Communication Engineering, 2009): its section 3.3 (system parameters: second-order CIFB, OSR 64,
