@@ -111,8 +111,8 @@ tables (product code, with tests in tests/), tests/cases/ inputs written here, t
 planted faults, signoff/ configurations (mindal.toml kind models, ota1.toml kind analog), locked
 limits copies and pending list, signoff/records/ the configuration of the recorded runs outside
 CI, doc/ the review table (design_review.rst), the crossings record (crossings.rst), records of
-sweeps outside CI (runs/) and the
-layout picture, notes/ design failures with cause and fix. Design starting point: "The design and implementation of Sigma-Delta modulator for audio
+sweeps outside CI (runs/) and the layout picture, notes/ design failures with cause and fix.
+Design starting point: "The design and implementation of Sigma-Delta modulator for audio
 band applications" (master's thesis, National Chiao Tung University, Department of
 Communication Engineering, 2009): its section 3.3 (system parameters: second-order CIFB, OSR 64,
 Cs1 = 0.2 pF) and section 4.2 (transistor-level design of the OTA, comparator and switches).
