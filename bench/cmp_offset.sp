@@ -30,7 +30,7 @@ CSN  inn   0   0.4p
 
 .save v(y) v(inp) v(inn) v(vdd)
 * Maximum step 1 ns: at the 20 ns default, 9 of 40 samples at slow_cold stopped (timestep too
-* small) on the step after a strobe edge began; at 1 ns the first of them ran through
+* small) on the step after a strobe edge began; at 1 ns, 1 of 40 (sample 3, at 8.75 us)
 * (notes/sim-timestep-whole-loop.md).
 .tran 20n 104u 0 1n
 

@@ -17,13 +17,7 @@ MINDAL trim bench: full-scale trim correction of both signs
 .include refs.inc
 .include openloop.inc
 .include ydiv.inc
-
-* ---- Clock: as clock.inc, held low until the supply is up (first P1 at 1.25 us) ----
-* A power-on sequence gates the clock until the supply is good. With the clock running on
-* the ramp, ngspice stopped (timestep too small) in samples 8, 10 and 37 at slow_cold; held
-* low, they ran through (notes/sim-timestep-whole-loop.md).
-VCLK_S clk_s 0 pulse(0 {vdd} {tclk/4 + 1u} 1n 1n {tclk/2-1n} {tclk})
-RCLK   clk_s clk 50
+.include clock_late.inc
 
 * ---- Inputs: VCM through the sensor's 1 kOhm; CAL disconnects them ----
 RINP vcm inp 1k
