@@ -154,7 +154,7 @@ The table lists each finding once, in the order of the reviews.
      - one offset run per sample: power-on, code 0 drift for 4 cycles, then codes +1, -2, +4,
        -8 for 2 cycles each without RST (24.6 us; the plan's 31 us, and the first cut's
        36.6 us with 8 and 4 cycles, cut down); trtol 3 after the supply ramp
-     - 40 runs, 5,220 s in all (the 38 that ran through 121 to 153 s each), against 40 x 260 s
+     - 40 runs, 4,686 s in all (the 38 that ran through 109 to 142 s each), against 40 x 260 s
        at 36.6 us and trtol 1 and the plan's 2,600 s (CI, 8 cores); offsets within 17 uV of the 36.6 us bench in five
        samples; a 6.25 us power-on reset moved the offset by up to 5 mV
        (notes/offset-power-on-reset.md)
@@ -169,7 +169,7 @@ The table lists each finding once, in the order of the reviews.
      - exit test not met: at reltol 1e-3 the whole loop stops at every setting tried (trtol 7
        or 1, maximum step 1 ns); at reltol 1e-4 trtol 7 it stops at the strobe; trtol 3 ran the
        308 us mean bench through at the three corners in 1,921 to 1,989 s on a loaded machine
-       (sim) and 1,737 to 1,795 s in CI, above the 1,200 s cap (notes/sim-timestep-whole-loop.md,
+       (sim) and 1,489 to 1,508 s in CI, above the 1,200 s cap (notes/sim-timestep-whole-loop.md,
        attempts recorded there)
      - open (signoff/pending)
    * - S3

@@ -35,7 +35,7 @@ ip/mindal.spice.
 
 ## Results
 
-"CI" is the clean-clone run of `bash .ci/run` at commit 254ccbb (8 cores, empty HOME; it ended
+"CI" is the clean-clone run of `bash .ci/run` at commit b86d6e8 (8 cores, empty HOME; it ended
 SIGNOFF OPEN for signoff/mindal.toml and SIGNOFF PASS for signoff/ota1.toml, exit 0); "sim" a
 recorded `signoff sim` run; "crossings" the runs of doc/crossings.rst. ota1's figures, and every
 modulator bench's ota1, are from its extracted layout (signoff labels the rows "met on the
@@ -43,7 +43,7 @@ schematic" because the other blocks are schematics); everything else is schemati
 comes from the model, which is not built. The one transistor row not met is the untrimmed
 offset: 2 of its 40 samples stop in ngspice (notes/sim-timestep-whole-loop.md); it stands in
 signoff/pending with the worst of the 38 that ran, as do the model, calibration, logic and
-flow rows. The planted trim fault was caught (137 s).
+flow rows. The planted trim fault was caught (120 s).
 
 | row (specification) | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
@@ -93,10 +93,11 @@ doc/runs/cmp_offset_slow_cold_40.txt); the loop shapes it, and no row uses it.
 
 `bash .ci/run` installs what is missing, calls `make test`, and prints signoff/pending, each
 simulation run's time with their total, and the CPU seconds of the whole of make test.
-In the CI run above make test took 2,654 s of wall time on 8 cores; its 144 simulation runs
-took 12,666 s (the CPU total of make test: 12,712 s) against the plan's 7,200 s, and the mean
-bench 1,737 to 1,795 s a corner against the 1,200 s cap of one run (offset: 40 runs, 5,220 s;
-startup 3 x 220 s; trim 3 x 120 s and the fault's 3 reruns 393 s). The CI time budget is not
+In the CI run above make test took 2,274 s of wall time on 8 cores; its 144 simulation runs
+took 11,057 s (the CPU total of make test: 11,085 s) against the plan's 7,200 s, and the mean
+bench 1,489 to 1,508 s a corner against the 1,200 s cap of one run (offset: 40 runs, 4,686 s;
+startup 192 to 200 s; trim 119 to 120 s and the fault's three reruns 343 s). The run before it,
+at commit 254ccbb with the same figures, took 12,666 s; the last one of the first pass 21,109 s. The CI time budget is not
 met and stands in signoff/pending, with the whole-loop exit test (notes/sim-timestep-whole-loop.md).
 
 Outside CI: `make latch` (latch margins over 40 samples at both extreme corners), `make -j4

@@ -161,8 +161,9 @@ vx2_cm 0.2994 / 0.3003 / 0.3009 V), in 1,921 / 1,951 / 1,989 s with up to 11 run
 cores, against 2,621 to 2,830 s at trtol 1 in the last CI run. The startup bench at trtol 3:
 12.2 / 1.2 / 16.2 us as before, 436 to 458 s. `method=trap` with trtol 3 (1.4 times faster than
 gear at trtol 1 in the profile) stopped the startup bench at tt at 28.75 us; not taken.
-In the clean-clone CI run of commit 254ccbb the mean bench took 1,737 to 1,795 s a corner and
-all 144 simulation runs 12,666 s, against 21,109 s in the run before.
+In the clean-clone CI runs of commits 254ccbb and b86d6e8 the mean bench took 1,737 to 1,795
+and 1,489 to 1,508 s a corner, and all 144 simulation runs 12,666 and 11,057 s, against 21,109 s
+in the last run of the first pass.
 
 What stands: the configuration keeps `method=gear reltol=1e-4 trtol=1`; the mean and startup
 benches set trtol 3; the offset and trim benches hold the clock low over the ramp, run it at
