@@ -80,6 +80,8 @@ cmp-offset: layout
 	    echo "$${d##*_} $${o:-stopped} $$h"; \
 	  done | sort -n; } > build/records/cmp_offset_slow_cold_40.txt
 	@cat build/records/cmp_offset_slow_cold_40.txt
+	@n=$$(grep -c '^[0-9]' build/records/cmp_offset_slow_cold_40.txt); [ "$$n" -eq 40 ] || \
+	  { echo "cmp-offset: $$n sample runs found, not 40"; exit 1; }
 
 clean:
 	rm -rf build
