@@ -97,8 +97,10 @@ In the CI run above make test took 2,274 s of wall time on 8 cores; its 144 simu
 took 11,057 s (the CPU total of make test: 11,085 s) against the plan's 7,200 s, and the mean
 bench 1,489 to 1,508 s a corner against the 1,200 s cap of one run (offset: 40 runs, 4,686 s;
 startup 192 to 200 s; trim 119 to 120 s and the fault's three reruns 343 s). The run before it,
-at commit 254ccbb with the same figures, took 12,666 s; the last one of the first pass 21,109 s. The CI time budget is not
-met and stands in signoff/pending, with the whole-loop exit test (notes/sim-timestep-whole-loop.md).
+at commit 254ccbb with the same figures, took 12,666 s; the last one of the first pass 21,109 s.
+On a 2-core machine these 11,057 s alone would take about 92 minutes of the 120. The CI time
+budget is not met and stands in signoff/pending, with the whole-loop exit test
+(notes/sim-timestep-whole-loop.md).
 
 Outside CI: `make latch` (latch margins over 40 samples at both extreme corners), `make -j4
 crossings` (each block's shortest bench at the crossings; doc/crossings.rst), `make
