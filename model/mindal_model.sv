@@ -1,0 +1,161 @@
+// ------------------------------------------------------------------------------------------------
+// mindal_model.sv - real-number loop model of MINDAL
+// ------------------------------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module mindal_model (
+  input  logic       clk,   // CLK
+  input  logic       rst,   // RST
+  input  logic       cal,   // CAL
+  input  logic [4:0] trim,  // TRIM[4:0]
+  input  real        vin,   // INP - INN, volts (ignored while cal)
+  output logic       y      // DOUT
+);
+
+  // ---- Loop coefficients (architecture: Phases and difference equations) ----
+  localparam real VREF = 0.4;   // V, VREFP - VREFN: x and y are in units of VREF
+  localparam real A1   = 0.25;  // Cs1/Cint1, DAC
+  localparam real B1   = 0.25;  // Cs1/Cint1, input
+  localparam real C1   = 0.5;   // Cs2/Cint2
+  localparam real A2   = 0.25;  // Cdac2/Cint2
+  localparam real K1   = 0.29;  // (Cs1 + 15 Ct)/Cint1: charge int1's node gives away a cycle
+  localparam real K2   = 0.75;  // (Cs2 + Cdac2)/Cint2
+  localparam real PI   = 3.141592653589793;
+
+  // ---- Parameters (ideal defaults; set before the first clock edge) ----
+  real    vos_v     = 0.0;      // input-referred offset, V
+  real    w1_v      = 1.1e-3;   // trim weights, V per unit of signed code
+  real    w2_v      = 1.1e-3;
+  real    w4_v      = 1.1e-3;
+  real    w8_v      = 1.1e-3;
+  real    vcmp_v    = 0.0;      // comparator offset at its input (u2 side), V
+  real    a1_gain   = 1.0e300;  // OTA DC gains, V/V (1e300: the ideal integrator exactly)
+  real    a2_gain   = 1.0e300;
+  real    gbw1_hz   = 1.0e300;  // OTA GBW in the integrating-phase network, Hz
+  real    gbw2_hz   = 1.0e300;
+  real    beta1     = 1.0;      // feedback factors in the integrating-phase network
+  real    beta2     = 1.0;
+  real    slew1_vus = 1.0e300;  // differential output slew rate, V/us
+  real    slew2_vus = 1.0e300;
+  real    tset_s    = 420e-9;   // settling time per half period, s
+  real    noise_v   = 0.0;      // input-referred sampled noise, V rms per cycle
+  integer seed      = 1;
+
+  // ---- State ----
+  real  u1 = 0.0, u2 = 0.0;     // integrator outputs, units of VREF
+  real  x  = 0.0;               // input sampled at the end of P1
+  logic yq = 1'b0;              // SR latch
+  logic rst_q = 1'b1;
+  logic [4:0] trim_q = 5'd0;
+
+  assign y = yq & ~rst;
+
+  // ---- Finite gain: the leaky integrator of an SC stage (pole p, gain g) ----
+  function automatic real pole(input real a, input real beta, input real k);
+    return 1.0 - k / (a + 1.0 / beta);
+  endfunction
+
+  function automatic real gain(input real a, input real beta);
+    return 1.0 / (1.0 + 1.0 / (a * beta));
+  endfunction
+
+  // ---- Settling: the part of a step dv (V) not done in tset_s (slew, then one pole) ----
+  function automatic real lag(input real dv, input real gbw, input real beta, input real sr_vus);
+    real tau, sr, t0, s;
+    tau = 1.0 / (2.0 * PI * gbw * beta);
+    sr  = sr_vus * 1.0e6;
+    s   = (dv < 0.0) ? -1.0 : 1.0;
+    if (s * dv <= sr * tau) return dv * $exp(-tset_s / tau);
+    t0 = s * dv / sr - tau;
+    if (t0 >= tset_s) return dv - s * sr * tset_s;
+    return s * sr * tau * $exp(-(tset_s - t0) / tau);
+  endfunction
+
+  // ---- Sampled noise: Box-Muller on $random(seed) ----
+  function automatic real gauss();
+    real r1, r2;
+    r1 = ($unsigned($random(seed)) + 1.0) / 4294967297.0;
+    r2 = ($unsigned($random(seed)) + 1.0) / 4294967297.0;
+    return $sqrt(-2.0 * $ln(r1)) * $cos(2.0 * PI * r2);
+  endfunction
+
+  // ---- Trim: vtrim = (TRIM4 ? -1 : +1) * (t0*w1 + t1*2*w2 + t2*4*w4 + t3*8*w8) ----
+  function automatic real vtrim(input logic [4:0] t);
+    real m;
+    m = t[0] * w1_v + t[1] * 2.0 * w2_v + t[2] * 4.0 * w4_v + t[3] * 8.0 * w8_v;
+    return t[4] ? -m : m;
+  endfunction
+
+  // ---- End of P1: x sampled, int2 integrated, comparator strobed ----
+  // u2[n+1] = u2[n] + c1*u1[n+1] - a2*y[n];  y[n+1] = sign(u2[n+1] + vcmp/VREF)
+  always @(negedge clk) begin
+    real yv, u2n;
+    rst_q  = rst;
+    trim_q = trim;
+    x      = cal ? 0.0 : vin / VREF;
+    if (rst) begin
+      u1 = 0.0;
+      u2 = 0.0;
+      yq = 1'b0;
+    end else begin
+      yv  = yq ? 1.0 : -1.0;
+      u2n = pole(a2_gain, beta2, K2) * u2 + gain(a2_gain, beta2) * (C1 * u1 - A2 * yv);
+      u2  = u2n - lag((u2n - u2) * VREF, gbw2_hz, beta2, slew2_vus) / VREF;
+      yq  = (u2 * VREF + vcmp_v) >= 0.0;
+    end
+  end
+
+  // ---- End of P2: int1 integrated ----
+  // u1[n+1] = u1[n] + b1*x[n] - a1*y[n] + b1*(vos + vtrim + noise)/VREF
+  always @(posedge clk) begin
+    real yv, e, u1n;
+    if (rst_q) begin
+      u1 = 0.0;
+    end else begin
+      yv  = yq ? 1.0 : -1.0;
+      e   = vos_v + vtrim(trim_q) + noise_v * gauss();
+      u1n = pole(a1_gain, beta1, K1) * u1 + gain(a1_gain, beta1) * (B1 * x - A1 * yv
+            + B1 * e / VREF);
+      u1  = u1n - lag((u1n - u1) * VREF, gbw1_hz, beta1, slew1_vus) / VREF;
+    end
+  end
+
+  // ---- Parameters from a file of lines 'name value' ----
+  task automatic load_params(input string fname);
+    integer fd, n, lnum;
+    string  line, name, rest;
+    real    v;
+    fd = $fopen(fname, "r");
+    if (fd == 0) $fatal(1, "mindal_model: cannot open %s", fname);
+    lnum = 0;
+    while (!$feof(fd)) begin
+      if ($fgets(line, fd) == 0) break;
+      lnum = lnum + 1;
+      name = "";
+      rest = "";
+      n = $sscanf(line, "%s %f %s", name, v, rest);
+      if (n <= 0 || name.substr(0, 0) == "#") continue;
+      if (n != 2) $fatal(1, "mindal_model: %s:%0d: garbled line: %s", fname, lnum, line);
+      if      (name == "vos_v")     vos_v     = v;
+      else if (name == "w1_v")      w1_v      = v;
+      else if (name == "w2_v")      w2_v      = v;
+      else if (name == "w4_v")      w4_v      = v;
+      else if (name == "w8_v")      w8_v      = v;
+      else if (name == "vcmp_v")    vcmp_v    = v;
+      else if (name == "a1_gain")   a1_gain   = v;
+      else if (name == "a2_gain")   a2_gain   = v;
+      else if (name == "gbw1_hz")   gbw1_hz   = v;
+      else if (name == "gbw2_hz")   gbw2_hz   = v;
+      else if (name == "beta1")     beta1     = v;
+      else if (name == "beta2")     beta2     = v;
+      else if (name == "slew1_vus") slew1_vus = v;
+      else if (name == "slew2_vus") slew2_vus = v;
+      else if (name == "tset_s")    tset_s    = v;
+      else if (name == "noise_v")   noise_v   = v;
+      else if (name == "seed" && v == $rtoi(v)) seed = $rtoi(v);
+      else $fatal(1, "mindal_model: %s:%0d: unknown name or value: %s", fname, lnum, line);
+    end
+    $fclose(fd);
+  endtask
+
+endmodule
