@@ -1,0 +1,34 @@
+# ------------------------------------------------------------------------------------------
+# constraint.sdc - timing of the calibration logic at the 1 MHz modulator clock
+# ------------------------------------------------------------------------------------------
+current_design calibration
+
+# ---- Clock ----
+set clk_period 1000.0
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold  0.05 [get_clocks clk]
+
+# ---- 5 % derate, early and late, on cells and nets ----
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
+
+# ---- Ports ----
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.02 [all_outputs]
+
+# dout: the comparator's latch changes after the falling edge (P1 end) plus its strobe
+# delay, and holds until the next falling edge
+set_input_delay -clock clk -max 600.0 [get_ports dout]
+set_input_delay -clock clk -min 500.0 [get_ports dout]
+
+# rst_n: power-on reset, asynchronous to clk; its release is resynchronised by two flops
+set_input_delay -clock clk -max 100.0 [get_ports rst_n]
+set_input_delay -clock clk -min 0.0   [get_ports rst_n]
+# exception: no hold or removal relation to clk exists for this asynchronous input (the
+# synchroniser takes a release at any time); recovery stays timed against the bound above
+set_false_path -hold -from [get_ports rst_n]
+
+# rst, cal, trim, done: settled within 100 ns of the rising edge (P1 start), never before it
+set_output_delay -clock clk -max [expr {$clk_period - 100.0}] [all_outputs]
+set_output_delay -clock clk -min 0.0 [all_outputs]

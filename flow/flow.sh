@@ -1,0 +1,63 @@
+#!/usr/bin/env bash
+# ------------------------------------------------------------------------------------------
+# flow.sh - calibration logic through the kit's OpenROAD flow
+# ------------------------------------------------------------------------------------------
+# Run from the project's root. Work and results under build/flow/. Prints 'violations',
+# 'setup_slack_ns' and 'hold_slack_ns'; exits non-zero when a step fails or a figure is
+# missing.
+set -euo pipefail
+
+root=$(pwd)
+work=$root/build/flow
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+[ -f "$root/flow/config.mk" ] || { echo "flow: run from the project's root" >&2; exit 1; }
+
+export MINDAL_ROOT=$root
+export OMP_NUM_THREADS=1
+mk=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work"
+    FLOW_VARIANT=base NUM_CORES=1)
+
+# the flow's own files and whatever its tools leave in the working folder stay in build/flow
+rm -rf "$work"
+mkdir -p "$work"
+cd "$work"
+"${mk[@]}" finish > "$work/flow.log" 2>&1 || {
+    tail -40 "$work/flow.log"; echo "flow: the ORFS flow stopped ($work/flow.log)" >&2; exit 1; }
+
+res=$work/results/ihp-sg13g2/calibration/base
+rep=$work/reports/ihp-sg13g2/calibration/base
+[ -f "$res/6_final.odb" ] || { echo "flow: no 6_final.odb" >&2; exit 1; }
+
+# ---- Sign-off figures: routing DRC, antennas, then each corner with its Liberty alone ----
+sta_step() {   # sta_step STEP: one openroad session of flow/signoff.tcl
+    FLOW_STEP=$1 FLOW_RESULTS=$res MINDAL_ROOT=$root \
+        openroad -no_init -no_splash -threads 1 -exit "$root/flow/signoff.tcl" \
+        > "$work/signoff_$1.log" 2>&1 || {
+        tail -40 "$work/signoff_$1.log"; echo "flow: signoff.tcl $1 stopped" >&2; exit 1; }
+}
+num() {  # num FILE NAME: the last 'NAME = number' in FILE, or fail
+    local v
+    v=$(sed -nE "s/^$2 = (-?[0-9]+(\.[0-9]+)?)$/\1/p" "$1" | tail -1)
+    [ -n "$v" ] || { echo "flow: no $2 in $1" >&2; exit 1; }
+    echo "$v"
+}
+sta_step antenna
+sta_step slow
+sta_step fast
+
+# routing DRC: the router's last count, and the entries of its report (both must be read)
+drt=$(sed -nE 's/.*DRT-0199\].*Number of violations = ([0-9]+)\..*/\1/p' \
+      "$work/logs/ihp-sg13g2/calibration/base/5_2_route.log" | tail -1)
+[ -n "$drt" ] || { echo "flow: no router violation count" >&2; exit 1; }
+[ -f "$rep/5_route_drc.rpt" ] || { echo "flow: no 5_route_drc.rpt" >&2; exit 1; }
+rpt=$(grep -ci 'violation type' "$rep/5_route_drc.rpt" || true)
+ant=$(num "$work/signoff_antenna.log" antenna_nets)
+ss=$(num "$work/signoff_slow.log" setup_slack_slow)
+sf=$(num "$work/signoff_fast.log" setup_slack_fast)
+hs=$(num "$work/signoff_slow.log" hold_slack_slow)
+hf=$(num "$work/signoff_fast.log" hold_slack_fast)
+
+echo "violations = $(( (drt > rpt ? drt : rpt) + ant ))"
+awk -v a="$ss" -v b="$sf" 'BEGIN { printf "setup_slack_ns = %.4f\n", (a < b ? a : b) }'
+awk -v a="$hs" -v b="$hf" 'BEGIN { printf "hold_slack_ns = %.4f\n", (a < b ? a : b) }'
