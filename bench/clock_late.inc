@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------------------
-* clock_late.inc: the modulator clock, held low until the supply is up
+* clock_late.inc - the modulator clock, held low until the supply is up
 * ------------------------------------------------------------------------------------------
 * As clock.inc, with the first P1 at 1.25 us: a power-on sequence gates the clock until the
 * supply is good. Used by the offset and trim benches. With the clock running over the ramp

@@ -1,6 +1,6 @@
 MINDAL comparator offset bench: input-referred trip point, ramped both ways
 * ------------------------------------------------------------------------------------------
-* cmp_offset.sp: comparator input-referred offset (a record, run by make)
+* cmp_offset.sp - comparator input-referred offset (a record, run by make)
 * ------------------------------------------------------------------------------------------
 * ---- Stimulus ----
 *   comparator strobed by a bench clock on its CLK pin (2 MHz, 1 ns edges, 50 ohm), the

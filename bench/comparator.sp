@@ -1,3 +1,7 @@
+* ------------------------------------------------------------------------------------------
+* comparator.sp - comparator decisions strobed by the real clkgen
+* ------------------------------------------------------------------------------------------
+* ---- Bench ----
 * MINDAL bench: the comparator strobed by the real clkgen (its CLK pin on P1DB, so it evaluates
 * when P1D falls), Y driving clkgen's y-gating plus wire, inputs through a real source impedance.
 * Input differential sequence, one value per cycle around VCM (0.6 V), changed during P1:

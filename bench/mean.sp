@@ -1,4 +1,8 @@
 MINDAL mean bench: bitstream mean of the whole modulator at half-scale DC input
+* ------------------------------------------------------------------------------------------
+* mean.sp - bitstream mean, power and model agreement at half scale
+* ------------------------------------------------------------------------------------------
+* ---- Bench ----
 * The whole mindal (ip/mindal.spice, every block as transistors) with INP - INN = +0.2 V
 * (half of the +-0.4 V differential full scale) through the sensor's 1 kOhm per side.
 * The run starts from a dead circuit (uic: every node at 0 V, the supply ramping to vdd in 1 us; no DC

@@ -1,6 +1,6 @@
 MINDAL offset bench: untrimmed offset and trim bit weights, one run
 * ------------------------------------------------------------------------------------------
-* offset.sp: untrimmed offset and trim bit weights from u1 drift
+* offset.sp - untrimmed offset and trim bit weights from u1 drift
 * ------------------------------------------------------------------------------------------
 * ---- Timeline (start of a P1 = k + 0.25 us) ----
 *   0      supply ramps from 0 V (uic), RST high: power-on reset; clock low until 1.25 us

@@ -1,3 +1,6 @@
+* ------------------------------------------------------------------------------------------
+* openloop.inc - the modulator without its comparator, y from the bench
+* ------------------------------------------------------------------------------------------
 * MINDAL open-loop core for the offset and trim benches: every block of the modulator but the
 * comparator, wired as in ip/mindal.spice, with y from the bench (node ybench) instead of the
 * quantizer, so that the first integrator's drift shows the input-referred offset.

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------------------------
-* ota1_loop.sp: ota1 loop gain, DC gain, CM loop and latch margin
+* ota1_loop.sp - ota1 loop gain, DC gain, CM loop and latch margin
 * ----------------------------------------------------------------------------------------------
 * ---- Network (architecture, int1; one side, the other mirrored) ----
 * X1P: Cs1 2u to VREFP, 50 fF of trim caps to their taps, Cint1 8u to O1N.
@@ -184,6 +184,8 @@ meas ac fc when tdm_mag=1 fall=1
 meas ac phc find tdm_ph at=fc
 meas ac betc find betv at=fc
 set pdm = $curplot
+* loop gain for the datasheet's curve (doc/plots.py): frequency, |T|, phase of T in degrees
+wrdata ota1_loop_gain.txt tdm_mag tdm_ph
 alter iinp acmag = 0
 alter iinn acmag = 0
 * ---- 5. CM loop gain through the CMFB's continuous part (Tian at CTRL, copy 2) ----

@@ -1,4 +1,8 @@
 MINDAL ota2_loop: ota2 in int2's integrating (P1) network, loop gain, DC gain, CM loop, latch margin
+* ------------------------------------------------------------------------------------------
+* ota2_loop.sp - ota2 loop gain, DC gain, CM loop and latch margin
+* ------------------------------------------------------------------------------------------
+* ---- Network ----
 * The network of one side (architecture, int2; the other side mirrored). The node names x1p,
 * o1p below are the bench's own (ota2's X2P, O2P):
 *   X2P: Cs2 = 2u to its P1 left-plate source (VCM, P1D), Cdac2 = 1u to VREFN (Y = 1, P1DY),

@@ -1,3 +1,6 @@
+* ------------------------------------------------------------------------------------------
+* refs.inc - references and bias current through real impedances
+* ------------------------------------------------------------------------------------------
 * MINDAL shared bench sources: references and bias current,
 * each through a real source impedance (the clock: clock.inc).
 * vrefp, vrefn and vcm come from the corner (signoff); vcmi is the design value

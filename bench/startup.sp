@@ -1,4 +1,8 @@
 MINDAL startup bench: the whole modulator from a dead supply, every node at 0 V
+* ------------------------------------------------------------------------------------------
+* startup.sp - the whole modulator from a dead supply
+* ------------------------------------------------------------------------------------------
+* ---- Bench ----
 * The whole mindal (ip/mindal.spice). The supply ramps from 0 to the corner's vdd in 2 us through
 * the regulator's 1 ohm (it reaches 90 % at 1.8 us); every node starts at 0 V (uic). References,
 * bias current and clock come from the bench and run from t = 0 (refs.inc, clock.inc). The power-on reset

@@ -1,4 +1,8 @@
 MINDAL switch bench: worst on-resistance of each switch type of int1, int2 and trimdac, and Cs1 settling
+* ------------------------------------------------------------------------------------------
+* switches.sp - switch on-resistance and Cs1 settling (design review R6)
+* ------------------------------------------------------------------------------------------
+* ---- Bench ----
 * Design review R6. Part 1 (DC): every switch type of the integrators and the trim DAC, sized as in its
 * cell, with its gates at the driving levels (NMOS gate at VDD, PMOS gate at VSS) and 1 mV across it; the
 * common voltage is swept from 0.2 to 0.9 V and each type's worst resistance is taken over the range its

@@ -1,6 +1,6 @@
 MINDAL trim bench: full-scale trim correction of both signs
 * ------------------------------------------------------------------------------------------
-* trim.sp: trim range and polarity from u1 drift
+* trim.sp - trim range and polarity from u1 drift
 * ------------------------------------------------------------------------------------------
 * ---- Timeline (start of a P1 = k + 0.25 us) ----
 *   0      supply ramps from 0 V (uic), RST high: power-on reset; clock low until 1.25 us

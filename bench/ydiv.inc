@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------------------
-* ydiv.inc: bench y from a kit flip-flop dividing P1DB by two
+* ydiv.inc - bench y from a kit flip-flop dividing P1DB by two
 * ------------------------------------------------------------------------------------------
 * ---- Divide-by-two (design review S4) ----
 * A kit D flip-flop (sg13g2_dfrbp_1, from the [spice] include of the configuration) toggles

@@ -19,8 +19,9 @@ or the reason for none, and the test or run that covers it with its result.
 -------------------------
 
 Every figure below is a schematic simulation (ota1 is the one block drawn; its extracted
-figures are marked "extracted"); none comes from the model, which is not built yet. The runs
-are named as follows.
+figures are marked "extracted") unless it is marked "model": the real-number loop model
+(model/mindal_model.sv) with its parameters from transistor block benches at the same corner.
+The runs are named as follows.
 
 =========  =====================================================================================
 run        meaning
@@ -57,7 +58,9 @@ The table lists each finding once, in the order of the reviews.
      - high
      - differential RST: summing nodes to VCMI, outputs shorted, released at a P1 start
      - offset bench prints vx_cm_v at the first P2 after release: vx_cm_v 0.3028 to 0.3036 V in the 38 of 40 samples at slow_cold that ran (CI); startup from 0 V: every common mode within 20 mV by 12.2 / 1.2 / 16.2 us at tt / slow_cold / fast_hot (CI)
-     - met; 2 offset samples stop in ngspice (N1); the stage-3 count comparison is open
+       ; first count after the logic's power-on reset, from 0 V at tt: 32 ones of 64 on
+       transistors and 32 on the model (make r1-count, doc/runs/r1_count_tt.txt)
+     - met; 2 offset samples stop in ngspice (N1)
    * - R2
      - trim capacitors hard-wired to the virtual ground pass no net charge
      - every corner: trim range about 0
@@ -71,8 +74,17 @@ The table lists each finding once, in the order of the reviews.
      - positive offsets up to about 2.3 mV after calibration
      - high
      - decide on d = ones - 512 with a symmetric tie rule, round at the end, saturate
-     - needs the model and the start-up logic: not built
-     - open (stage 3; signoff/pending)
+     - rtl/calibration.sv decides on d with a symmetric tie rule (a tie keeps the bit; equal
+       ``|d|`` at the rounding takes the next code), rounds with one more count, saturates at
+       +-15. calbench (231 cases on the model: 0, every step, half steps, ties forced
+       through an ideal count source, +-16.5 and +-20 mV, nominal and unequal weights):
+       failures 0 (CI); the logic fault calibration_sign_reversed fails it (CI). Worst
+       residual with the unequal weights 1.000 mV (scratch 100 uV sweep of calbench): the
+       count errs by up to 0.74 of a count, not the 0.5 of the plan's budget (N5); make
+       offset-sweep with the weights of the 38 samples that ran in CI (4dd2e87), -17 to +17 mV
+       in 0.1 mV steps: worst 0.978 mV, no saturation error (doc/runs/offset_sweep_slow_cold.txt;
+       the 10 uV steps not run)
+     - met at the row's 1.5 mV; the plan's 1.0 mV met by those weights (N5)
    * - R4
      - a CMFB on the tail is positive feedback
      - the outputs latch at a rail at power-up
@@ -130,15 +142,15 @@ The table lists each finding once, in the order of the reviews.
      - CI over its time limit
      - medium
      - per-run times printed by .ci/run; the budget of section Budgets (CI time) of the plan
-     - .ci/run prints each simulation run's time, their total and the CPU seconds of make test; the last clean-clone run: 141 runs, 21,109 s; mean 2,621 to 2,830 s a corner, an offset sample 240 to 280 s, trim 242 to 257 s, startup 389 to 469 s, the trim fault 236 to 249 s a corner (CI, 8 shared cores)
-     - open: about 18,000 CPU seconds against 7,200 (signoff/pending)
+     - .ci/run prints each simulation run's time, their total and the CPU seconds of make test; the last clean-clone run (5f1fa56, 8 cores): 171 runs, 13,776 s; CPU of make test 13,803 s; mean 1,890 to 1,968 s a corner, offset 5,189 s for 40 samples, startup 223 to 236 s, trim 126 to 153 s, model 26 to 31 s, flow 143 s, calbench 87 s (the runs of 031ce11 and 7be15ca: 12,087 s and 11,157 s)
+     - open: 13,776 CPU seconds against 7,200 (signoff/pending)
    * - C1
      - trim polarity: the plan's taps give the opposite sign to the port table
      - the calibration keeps every bit and ends near 21.5 mV for a +5 mV offset
      - high
      - X1P-side branches take the higher tap VH on P1D for TRIM4 = 0
      - trim bench prints sign_errors and a signed range_mv; planted fault
-       trim_sign_reversed must fail trim_range: trim_sign_reversed caught (CI); its rerun is three trim runs of 236 to 249 s (the plan aims at 60 s)
+       trim_sign_reversed must fail trim_range: trim_sign_reversed caught (CI, 5f1fa56); its rerun is three trim runs of 153 to 166 s (the plan aims at 60 s)
      - met; fault bench time open (signoff/pending)
    * - C2
      - OTA2 never simulated with mismatch
@@ -154,8 +166,9 @@ The table lists each finding once, in the order of the reviews.
      - one offset run per sample: power-on, code 0 drift for 4 cycles, then codes +1, -2, +4,
        -8 for 2 cycles each without RST (24.6 us; the plan's 31 us, and the first cut's
        36.6 us with 8 and 4 cycles, cut down); trtol 3 after the supply ramp
-     - 40 runs, 4,686 s in all (the 38 that ran through 109 to 142 s each), against 40 x 260 s
-       at 36.6 us and trtol 1 and the plan's 2,600 s (CI, 8 cores); offsets within 17 uV of the 36.6 us bench in five
+     - 40 runs, 5,189 s in all with the search on the model (the 38 that ran through 128 to
+       145 s each), against 40 x 260 s at 36.6 us and trtol 1 and the plan's 2,600 s (CI,
+       5f1fa56, 8 cores); the model's search takes under a second a sample; offsets within 17 uV of the 36.6 us bench in five
        samples; a 6.25 us power-on reset moved the offset by up to 5 mV
        (notes/offset-power-on-reset.md)
      - built; its time open (signoff/pending)
@@ -169,16 +182,17 @@ The table lists each finding once, in the order of the reviews.
      - exit test not met: at reltol 1e-3 the whole loop stops at every setting tried (trtol 7
        or 1, maximum step 1 ns); at reltol 1e-4 trtol 7 it stops at the strobe; trtol 3 ran the
        308 us mean bench through at the three corners in 1,921 to 1,989 s on a loaded machine
-       (sim) and 1,489 to 1,508 s in CI, above the 1,200 s cap (notes/sim-timestep-whole-loop.md,
-       attempts recorded there)
+       (sim) and 1,890 to 1,968 s in CI (5f1fa56, with the model's part of about 20 s), above
+       the 1,200 s cap (notes/sim-timestep-whole-loop.md, attempts recorded there)
      - open (signoff/pending)
    * - S3
      - the first calibration count can start before the common modes settle
      - a wrong sign bit that the search cannot recover
      - high
      - the logic holds RST for at least 20 cycles after its own reset
-     - calibration bench: not built
-     - open (stage 3; signoff/pending)
+     - calbench measures the cycles from the logic's reset release to its first count: 26
+       (CI, 5f1fa56: failures 0); the first count from 0 V matched the model's (R1)
+     - met
    * - S4
      - the benches' fixed-delay y lands inside P2D once clkgen is faster
      - VREFP joined to VREFN through int1's DAC drives every second cycle
@@ -221,3 +235,24 @@ The table lists each finding once, in the order of the reviews.
      - ota2 at ss_passives_bcs, 40 samples: 53.5 to 55.3 dB; ota1 at slow_cold, 40 samples,
        extracted: 54.2 to 55.9 dB (sim)
      - met
+   * - N4
+     - the model's SNDR hardly moves when the OTAs are starved
+     - bias diode ten times too wide: ota1 GBW 1.55 MHz, SNDR 64.7 dB at tt against 66.3
+     - medium
+     - the first integrator's settling, on which the plan's budget rests, is printed by the
+       model bench from the model's settling law and extracted parameters and held by own
+       row ota1_settling (at most 0.1 %); the planted fault bias_diode_width aims at it
+       (notes/model-fault-sndr.md)
+     - ota1_settling 0.0003 / 0.0001 / 0.0015 % at tt / slow_cold / fast_hot (CI, model);
+       bias_diode_width caught (CI: the row missed; 7.5 % at fast_hot in a scratch run)
+     - met
+   * - N5
+     - the calibration count errs by more than the plan's half count
+     - residual 1.000 mV with weights 1.08 / 1.15 / 1.12 / 1.09 mV, against the plan's
+       0.97 mV bound
+     - low
+     - none in the logic: the row's 1.5 mV holds; a count accumulated twice over the same
+       windows would cut the error (Python copy of the ideal loop, scratch), not built
+     - make offset-sweep: worst 0.978 mV over the 38 samples' weights in 0.1 mV steps
+       (doc/runs/offset_sweep_slow_cold.txt; notes/calibration-count-error.md)
+     - met at the row; the plan's bound is not a bound

@@ -1,16 +1,11 @@
-* MINDAL bias: the PMOS mirror reference VBP for the OTA tails and current loads.
-*
-* The bench (or the chip's reference) draws IBIAS = 1 uA out of the IBIAS pin. That current
-* flows from VDD through one diode-connected PMOS unit, w=2u l=2u, whose gate is VBP; the pin
-* is the diode node itself.
-* Mirror convention for every block that uses VBP: a PMOS with source at VDD, gate at VBP,
-* l=2u and w = n x 2u carries n x 1 uA (same L, so the ratio is W alone and the short-channel
-* terms cancel; keep its VDS above about 0.2 V, the unit's VDSAT at fast_hot).
-* Unit at 1 uA (build/gmid pmos tables, L = 2 um): VSG about 0.48 V tt, 0.55 V slow_cold,
-* 0.39 V fast_hot; gm/ID about 11.6 /V at tt (moderate inversion), so 1/gm = 86 kOhm at VBP.
-* Current: the 1 uA of IBIAS only (budget 5 uA). The cell is not self-biased (its current is
-* forced from outside), so it has one operating point and needs no start-up circuit.
-*
+* ----------------------------------------------------------------------------------------------
+* bias.spice - VBP, the PMOS mirror reference of the OTAs
+* ----------------------------------------------------------------------------------------------
+* ---- Mirror convention ----
+* A PMOS with source at VDD, gate at VBP, l = 2u and w = n x 2u carries n x 1 uA (same L: the
+* ratio is W alone); keep its VDS above about 0.2 V (the unit's VDSAT at fast_hot).
+* Unit at 1 uA: VSG 0.48 V tt, 0.55 V slow_cold, 0.39 V fast_hot; gm/ID 11.6 /V at tt.
+* Current: IBIAS alone (1 uA of a 5 uA budget); forced from outside, so no start-up circuit.
 .subckt bias IBIAS VBP VDD VSS
 * Diode unit: 2u/2u; 4 um2 of gate keeps the diode-to-mirror VT mismatch at
 * 2.2 mV um / 2 um = 1.1 mV sigma, 1.3 % of current at gm/ID 11.6.

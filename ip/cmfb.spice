@@ -1,25 +1,17 @@
-* MINDAL cmfb: switched-capacitor common-mode feedback for the two-stage OTAs (ota1, ota2).
-*
-* Sense caps Cc_cm from OUTP and from OUTN to CTRL, the gate node of the second-stage PMOS
-* loads (never the tail: design review R4). Refresh caps Cs_cm, one a side:
-*   phase A (PA high): Cs_cm between VCM (top plate) and VREF (bottom plate), VREF = VBP,
-*                      the gate voltage at which a w = n x 2u, l = 2u load carries n x 1 uA;
-*   phase B (PB high): Cs_cm top plate to OUTP (OUTN), bottom plate to CTRL.
-* At equilibrium no charge moves in phase B, so OUT_cm - CTRL = VCM - VBP: the outputs sit
-* at VCM when the loads carry their nominal current (the second-stage NMOS current, set by
-* the first stage, equals n x 1 uA by ratio). Cs_cm/Cc_cm = 1/2 (>= 1/4): an uncharged
-* CMFB settles to 20 mV in well under 13 cycles.
-* Each OTA puts phase B where its outputs are not integrating (ota1: PA = P2, PB = P1;
-* ota2: PA = P1, PB = P2), so Cs_cm never loads the settling output.
-*
-* Switches: transmission gates, l = 1u (design review R6): at slow_cold an l = 1u NMOS has
-* vth 0.38 V with VSB = 0.54 V and a PMOS 0.45..0.53 V (vth_slow_cold.csv), so a gate at
-* VCM = 0.6 V or at VBP (0.53..0.93 V over corners) keeps one device on with 0.1 V or more
-* overdrive. Narrow (0.3u/0.5u) so that their channel charge (a few fF V) moves CTRL, and so
-* the output common mode, by a few mV only; the complementary halves cancel most of it.
-*
-* Ports: OUTP OUTN sensed outputs, CTRL load gates, VCM target, VREF load-gate reference (VBP),
-*        PA PAB refresh phase and complement, PB PBB transfer phase and complement.
+* ----------------------------------------------------------------------------------------------
+* cmfb.spice - switched-capacitor common-mode feedback of ota1 and ota2
+* ----------------------------------------------------------------------------------------------
+* ---- Loop ----
+* Cc_cm senses OUTP, OUTN onto CTRL, the second-stage PMOS load gates (never the tail: design
+* review R4). Cs_cm refreshes to VCM - VREF (VREF = VBP) and transfers: at equilibrium
+* OUT_cm - CTRL = VCM - VBP, so the outputs sit at VCM at the loads' nominal current.
+* Cs_cm/Cc_cm = 1/2 (>= 1/4): an uncharged CMFB settles to 20 mV within 13 cycles.
+* The transfer phase is the one in which the OTA does not integrate, so Cs_cm never loads a
+* settling output.
+* ---- Switches ----
+* Transmission gates l = 1u (design review R6): NMOS 0.38 V, PMOS 0.45..0.53 V with body at
+* slow_cold, so one device has 0.1 V of overdrive at VCM and at VBP (0.53..0.93 V). Narrow
+* (0.3u/0.5u): their channel charge moves CTRL by a few mV; the halves cancel most of it.
 .subckt cmfb OUTP OUTN CTRL VCM VREF PA PAB PB PBB VDD VSS
 * Sense caps: 0.1 pF each (one cap_cmim unit). With the two load gates (about 0.1..0.2 pF)
 * on CTRL, the sense divider passes about half of the output common mode to CTRL.

@@ -1,20 +1,13 @@
-* MINDAL comparator: StrongARM latch into a NAND SR latch, on IHP SG13G2 sg13_lv devices.
-*
-* Ports: INP INN CLK RST Y YB VDD VSS
-*   CLK low : precharge. LP, LN (latch outputs) and DP, DN (input-pair drains) to VDD; tail off;
-*             both SR-latch inputs high, so the SR latch holds Y.
-*   CLK high: evaluate (the modulator drives CLK with P1DB, so it strobes when P1D falls).
-*             INP > INN pulls DP, hence LN, down first: LN low (SN low) sets Y = 1, YB = 0.
-* After the decision the StrongARM draws no static current (the low side's PMOS is off, the high
-* side's NMOS is off), so the cell's power is switched charge only: about 60 fF x VDD^2 x f
-* = 0.1 uW with the Y load, against a 1 uW budget.
-* Offset: the input pair, NMOS 3.9 mV um / sqrt(2u x 0.5u) = 3.9 mV sigma, plus the latch pair
-* referred through the pair's gain, a few mV in all against VREF*a2 = 100 mV (shaped by the loop);
-* 6.2 mV sigma measured at slow_cold, -17.2 to +15.5 mV over 39 of 40 samples (make cmp-offset).
-* Measured (bench/comparator.sp, strobed by the plain-gate clkgen, sim): +-1 mV after -+100 mV
-* decided right at tt, slow_cold and fast_hot; strobe to Y settled 0.93 ns tt, 1.82 ns slow_cold,
-* 0.69 ns fast_hot; power 0.11 uW tt, 0.08 slow_cold, 0.32 fast_hot.
-*
+* ----------------------------------------------------------------------------------------------
+* comparator.spice - StrongARM latch into a NAND SR latch
+* ----------------------------------------------------------------------------------------------
+* ---- Budget ----
+* Power: switched charge only, about 60 fF x VDD^2 x f = 0.1 uW with the Y load (1 uW budget).
+* Offset: input pair NMOS 3.9 mV um / sqrt(2u x 0.5u) = 3.9 mV sigma plus the latch pair,
+*   against VREF*a2 = 100 mV and shaped by the loop; 6.2 mV sigma at slow_cold, -17.2 to
+*   +15.5 mV over 39 of 40 samples (make cmp-offset).
+* Measured (bench/comparator.sp, sim): +-1 mV after -+100 mV decided right at the three
+*   corners; strobe to Y 0.93 / 1.82 / 0.69 ns; 0.11 / 0.08 / 0.32 uW (tt / slow_cold / fast_hot).
 .subckt comparator INP INN CLK RST Y YB VDD VSS
 * Reset gating (notes/comparator-reset-metastable.md). While RST is high the int2 outputs are
 * shorted, u2 is zero within tens of uV, and a StrongARM strobed on a balanced input sits

@@ -1,30 +1,13 @@
-* MINDAL int1: the first integrator's capacitors and switches (the OTA is ota1, wired in the top).
-* Per side: Cs1 = 2u, Cint1 = 8u (u = cap_cmim 8.1u x 8.1u, 99.7 fF), so a1 = b1 = Cs1/Cint1 = 1/4.
-*
-* Phases (architecture: phases and difference equations):
-*   P1   Cs1 right plate to VCMI (P1); left plate (P1D) to SELP, a static multiplexer output:
-*        INP when CAL = 0, VCM when CAL = 1.
-*   P2   Cs1 right plate to the summing node X1P (P2); left plate to VREFP when y = 1 (P2DY) and
-*        to VREFN when y = 0 (P2DN). The X1N side is mirrored (INN; VREFN on P2DY, VREFP on P2DN).
-*   Cint1 runs from X1P to O1N and from X1N to O1P (X1P is OTA1's INP), so
-*   u1 = O1N - O1P grows by b1*(INP - INN) - a1*y*(VREFP - VREFN) per cycle.
-*   Bottom-plate sampling: the summing-node-side switches (P1, P2) open before the left-plate
-*   switches (P1D, P2D), so their charge injection does not depend on the signal.
-*   RST high: X1P and X1N to VCMI (NMOS), O1P shorted to O1N (transmission gate); Cint1 keeps
-*   the common-mode charge (VCM - VCMI) and loses the difference (design review R1).
-*   CAL, RST: static CMOS levels from the start-up logic; complements are made here.
-*
-* Capacitor orientation: cap_cmim PLUS is the top plate, MINUS the bottom plate; the bottom plate
-* (the larger parasitic to substrate) goes to the driven side: Cs1 left plate, OTA output for Cint1.
-*
-* Switch rule (design review R6): at slow_cold a minimum-length NMOS and PMOS add up to about
-* 1.13 V of threshold at mid-rail (vth_slow_cold.csv, VSB = 0.54 V: NMOS 0.59 V, PMOS 0.64 V at
-* L = 0.13u) above VDD = 1.08 V; at L = 0.5u they add up to 0.42 + 0.55 = 0.97 V, so a
-* L = 0.5u gate conducts through the whole 0.4..0.8 V range. Measured (bench/switches.sp sweep,
-* 0.2..0.9 V): a 1u/0.5u + 1u/0.5u gate is 27 kOhm worst at slow_cold and 19 kOhm worst at
-* ss 1.08 V 125 C, against 184 kOhm for 1u/0.13u gates. Every mid-rail switch here uses it.
-* Budget: Cs1 (0.2 pF) settles to 1e-4 in 420 ns for a path below about 245 kOhm.
-*
+* ----------------------------------------------------------------------------------------------
+* int1.spice - first integrator: capacitors, input and DAC switches
+* ----------------------------------------------------------------------------------------------
+* ---- Sizing ----
+* Cs1 = 2u, Cint1 = 8u a side (u = cap_cmim 8.1u x 8.1u, 99.7 fF): a1 = b1 = 1/4.
+* cap_cmim MINUS (bottom plate, the larger substrate parasitic) on the driven side.
+* Mid-rail switches 1u/0.5u + 1u/0.5u (design review R6): thresholds 0.42 + 0.55 V with body
+* at slow_cold, against 0.59 + 0.64 V at L = 0.13u above VDD = 1.08 V. Worst 27 kOhm at
+* slow_cold, 19 kOhm at ss 1.08 V 125 C (bench/switches.sp); Cs1 settles to 1e-4 in 420 ns
+* below about 245 kOhm.
 .subckt int1 INP INN VCM VCMI VREFP VREFN X1P X1N O1P O1N P1 P1B P1D P1DB P2 P2B P2D P2DB
 + P2DY P2DYB P2DN P2DNB RST CAL VDD VSS
 

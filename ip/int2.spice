@@ -1,29 +1,13 @@
-* MINDAL int2: the second integrator's capacitors and switches (the OTA is ota2, wired in the top).
-* Per side: Cs2 = 2u, Cdac2 = 1u, Cint2 = 4u (u = cap_cmim 8.1u x 8.1u), so c1 = Cs2/Cint2 = 1/2
-* and a2 = Cdac2/Cint2 = 1/4.
-*
-* Phases (architecture: phases and difference equations):
-*   P2   Cs2 samples u1: left plate to O1P (P2D), right plate to VCMI (P2). Cdac2: left plate to
-*        VCM (P2D), right plate to VCMI (P2).
-*   P1   Cs2 left plate to VCM (P1D); Cdac2 left plate to VREFN when y = 1 (P1DY) and to VREFP
-*        when y = 0 (P1DN); both right plates to the summing node X2P (P1).
-*   The X2N side is mirrored (O1N; VREFP on P1DY, VREFN on P1DN). Cint2 runs from X2P to O2N and
-*   from X2N to O2P (X2P is OTA2's INP), so u2 = O2P - O2N grows by c1*u1 - a2*y*(VREFP - VREFN),
-*   u1 = O1N - O1P.
-*   Cs2 and Cdac2 right plates switch together (VCMI on P2, X2P on P1): they share one plate node
-*   and one pair of switches per side. Every plate that meets X2P is precharged to VCMI (R8).
-*   Bottom-plate sampling: P1, P2 (summing-node side) open before P1D, P2D (left plates).
-*   RST high: X2P and X2N to VCMI (NMOS), O2P shorted to O2N (transmission gate); Cint2 keeps
-*   VCM - VCMI (design review R1). RST is a static CMOS level; RSTB is made here.
-*
-* Capacitor orientation: cap_cmim PLUS (top plate) on the summing-node side; MINUS (bottom
-* plate) on the driven side (left plates, OTA outputs).
-*
-* Switch rule (design review R6): mid-rail switches (O1P/O1N at 0.6 V +- 0.15 V, VCM) are
-* L = 0.5u transmission gates (NMOS + PMOS threshold 0.97 V with body at slow_cold, below 1.08 V;
-* vth_slow_cold.csv); 1u/1u is 27 kOhm worst at slow_cold and 19 kOhm at ss 1.08 V 125 C
-* (bench/switches.sp): Cs2 (0.2 pF) settles in tau = 7 ns, far inside 420 ns.
-*
+* ----------------------------------------------------------------------------------------------
+* int2.spice - second integrator: capacitors, sampling and DAC switches
+* ----------------------------------------------------------------------------------------------
+* ---- Sizing ----
+* Cs2 = 2u, Cdac2 = 1u, Cint2 = 4u a side (u = cap_cmim 8.1u x 8.1u): c1 = 1/2, a2 = 1/4.
+* Cs2 and Cdac2 share their right-plate node and switches; every plate that meets X2P is
+* precharged to VCMI (design review R8).
+* cap_cmim PLUS (top plate) on the summing-node side, MINUS on the driven side.
+* Mid-rail switches: L = 0.5u transmission gates (design review R6), 27 kOhm worst at
+* slow_cold (bench/switches.sp): Cs2 settles with tau = 7 ns, far inside 420 ns.
 .subckt int2 O1P O1N VCM VCMI VREFP VREFN X2P X2N O2P O2N P1 P1B P1D P1DB P2 P2B P2D P2DB
 + P1DY P1DYB P1DN P1DNB RST VDD VSS
 

@@ -1,20 +1,10 @@
-* MINDAL: second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator (CIFB),
-* a1 = b1 = Cs1/Cint1 = 1/4, c1 = Cs2/Cint2 = 1/2, a2 = Cdac2/Cint2 = 1/4, IHP SG13G2 sg13_lv, 1.2 V, 1 MHz.
-* The top: wiring of the leaf blocks (ip/<block>.spice, supplied by the sign-off tool), a DOUT buffer,
-* and estimated wire loads (cparasitic) on the nets that run between blocks.
-*
-* Ports (architecture: Ports of mindal):
-*   VDD VSS       supply, one for every block
-*   INP INN       analog input, VCM +- 0.2 V at full scale (+-0.4 V differential)
-*   VREFP VREFN   DAC reference (0.8 V, 0.4 V) and trim divider
-*   VCM           input and output common mode (0.6 V)
-*   VCMI          OTA input common mode for the PMOS pairs (0.30 V)
-*   IBIAS         1 uA drawn out of this pin by the bench
-*   CLK           1 MHz clock; P1 follows its high half
-*   RST           high resets the integrators (differential reset, finding R1); change at a P1 start
-*   CAL           high: Cs1 samples VCM on both sides (inputs disconnected)
-*   TRIM0..TRIM4  trim code: TRIM4 sign, TRIM3..0 magnitude; correction = (-1)^TRIM4 * TRIM[3:0] * step
-*   DOUT          bitstream y, changes after P1D falls, valid through P2 and the next P1
+* ----------------------------------------------------------------------------------------------
+* mindal.spice - the modulator's top: blocks, DOUT buffer and wire loads
+* ----------------------------------------------------------------------------------------------
+* ---- Coefficients ----
+* a1 = b1 = Cs1/Cint1 = 1/4, c1 = Cs2/Cint2 = 1/2, a2 = Cdac2/Cint2 = 1/4.
+* The leaf blocks come from ip/<block>.spice (supplied by the sign-off tool); cparasitic
+* stands for the nets that run between blocks.
 .subckt mindal VDD VSS INP INN VREFP VREFN VCM VCMI IBIAS CLK RST CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DOUT
 
 * Bias: the PMOS diode voltage for every OTA mirror.

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------------------------
-* ota1.spice: first-integrator OTA, two-stage Miller, with its CMFB
+* ota1.spice - first-integrator OTA, two-stage Miller, with its CMFB
 * ----------------------------------------------------------------------------------------------
 * Budget (architecture, ota1 row): <= 12 uA; gain >= 56 dB; GBW >= 5 MHz; PM >= 65 deg.
 * Currents: tail 4 uA, second stage 2 x 3 uA, Rz replica 1 uA: 11 uA from VDD.

@@ -1,13 +1,12 @@
-* MINDAL ota2: second-integrator OTA, the topology of ota1 at half its currents, with its CMFB.
-*
-* Budget (architecture, tt 1.2 V): <= 6 uA; gain >= 45 dB over +-0.5 V differential output;
-* PM >= 65 deg in the P1 network (beta about 0.55, load: the comparator and wire, 15 fF).
-* Currents: tail 2 uA, second stage 2 x 1.5 uA, Rz replica 0.5 uA: 5.5 uA from VDD.
-* Input common mode VCMI = 0.30 V (PMOS pair), output common mode VCM = 0.6 V.
-* Polarity: OUTP rises when INP > INN (INP -> M1A -> DA -> M2A -> OUTP).
-*
-* ota2 = ota2_core + cmfb (the core its own subckt so that a bench can break the CM loop at CTRL).
-* CMFB phases: refresh (Cs_cm to VCM/VBP) in P1, while ota2 integrates; transfer in P2.
+* ----------------------------------------------------------------------------------------------
+* ota2.spice - second-integrator OTA: ota1's topology at half its currents
+* ----------------------------------------------------------------------------------------------
+* ---- Budget (architecture, ota2 row) ----
+* <= 6 uA; gain >= 45 dB over +-0.5 V differential; PM >= 65 deg in the P1 network
+* (beta about 0.55; load: the comparator and 15 fF of wire).
+* Currents: tail 2 uA, second stage 2 x 1.5 uA, Rz replica 0.5 uA: 5.5 uA.
+* Common modes: input VCMI = 0.30 V (PMOS pair), output VCM = 0.6 V.
+* CMFB: refresh in P1 while ota2 integrates, transfer in P2.
 .include cmfb.spice
 
 .subckt ota2 INP INN OUTP OUTN VCM VBP P1 P1B P2 P2B VDD VSS

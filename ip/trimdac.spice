@@ -1,40 +1,20 @@
-* MINDAL trimdac: offset trim of the first integrator, a binary switched-capacitor DAC on X1P/X1N.
-* Per side, bit k has 2^k unit caps Ct = cap_cmim 1.14u x 1.14u (the minimum side): 1.95 fF of area
-* plus 0.18 fF of edge = 2.13 fF each, 15 Ct = 32 fF per summing node (budget 50 fF).
-*
-* Each selected bit is a switched-capacitor branch like Cs1 (design review R2: a capacitor hard-wired
-* to the virtual ground passes no net charge): right plate to VCMI on P1 and to the summing node
-* on P2; left plate to tap B on P1D and to tap A on P2D. With int1's convention (Cint1 from X1P to
-* O1N, u1 = O1N - O1P) an X1P-side branch adds 2*Ct*(VB - VA)/Cs1 to the input-referred offset
-* (second review, case 1). The port table promises correction = (-1)^TRIM4 * TRIM[3:0] * step, so:
-*   TRIM4 = 0: X1P side takes VH on P1D and VL on P2D; X1N side VL on P1D and VH on P2D;
-*   TRIM4 = 1: both swapped. An unselected bit (TRIMk = 0) keeps VL in both phases.
-* Step = 2*Ct*(VH - VL)/Cs1 = 2 * 2.132 fF * 51.6 mV / 199.4 fF = 1.104 mV at the input
-* (ideal-OTA check, +-15: 1.094 mV slow_cold, 1.102 tt, 1.111 fast_hot; the Ct edge share moves it).
-*
-* Circuit, kept small because the whole modulator is simulated for hundreds of cycles:
-*   TRIM4 swaps two static taps: TA = VH, TB = VL when TRIM4 = 0; TA = VL, TB = VH when TRIM4 = 1.
-*   Per side one toggling node: SWP = TA while P1D, else TB; SWN = TA while P2D, else TB.
-*   Per bit and side two static switches: left plate to SW when TRIMk (NMOS), to VL when not (PMOS),
-*   both gated by TRIMk itself, so no inverters. The right plates of a side share one node and one
-*   switch pair. Only the toggles and the right-plate switches move in conversion.
-*   Bottom-plate sampling: P1, P2 (right plates) open before P1D, P2D (toggles).
-*
-* Taps: an rppd divider of 31 equal units (w = 1u, l = 19u: 260 ohm/sq * 18.9 sq + 2 * 35 ohm
-* ends = 4.98 kOhm) between VREFP and VREFN: 13 units, VH, 4 units, VL, 14 units.
-*   VH - VL = 0.4 V * 4/31 = 51.6 mV (target 51.5 mV); VH = 0.632 V, VL = 0.581 V (near the middle).
-*   Total 154 kOhm: 2.6 uA typical, 2.9 uA at bcs (234 ohm/sq) from the references (budget 3 uA).
-*   Equal units: the ratio rests on unit matching only, not on the head resistance or the sheet.
-*   Tap impedance 13 x 18 / 31 units = 38 kOhm; no decoupling capacitor is needed (below).
-*
-* Switch rule (design review R6): the taps sit at 0.58..0.63 V. The loads are tiny (at most 15 Ct
-* = 32 fF on a toggle node, 8 Ct = 17 fF on a bit), and the step needs about 1e-3 of settling, so
-* single devices of the length with the lowest threshold serve: NMOS L = 1u (0.38 V with body at
-* slow_cold against 0.59 V at L = 0.13u, vth_slow_cold.csv) and PMOS L = 0.5u (0.55 V against 0.64 V).
-* Worst on-resistance at slow_cold: NMOS 0.5u/1u 175 kOhm at VH, 62 kOhm at VL; PMOS 0.5u/0.5u
-* 138 kOhm at VL (bench/switches.sp bounds over 0.55..0.66 V: 288 and 239 kOhm). Worst path tap - mux - toggle - select: 38k + 3 x 175k into
-* 32 fF + 17 fF: tau about 25 ns, 1e-3 in 175 ns, inside the 420 ns phase.
-*
+* ----------------------------------------------------------------------------------------------
+* trimdac.spice - signed 5-bit capacitive offset trim on rppd taps
+* ----------------------------------------------------------------------------------------------
+* ---- Capacitors ----
+* Bit k: 2^k units Ct = cap_cmim 1.14u x 1.14u (minimum side), 2.13 fF with edge; 15 Ct =
+* 32 fF a summing node (budget 50 fF). Each bit a switched branch like Cs1 (design review R2).
+* Step = 2 Ct (VH - VL)/Cs1 = 2 x 2.132 fF x 51.6 mV / 199.4 fF = 1.104 mV at the input.
+* Sign (second review, case 1): TRIM4 = 0 puts VH on P1D and VL on P2D on the X1P side.
+* ---- Taps ----
+* rppd divider of 31 equal units (w = 1u, l = 19u, 4.98 kOhm): 13, VH, 4, VL, 14 units.
+* VH - VL = 0.4 V x 4/31 = 51.6 mV; VH = 0.632 V, VL = 0.581 V; 154 kOhm: 2.6 uA typical,
+* 2.9 uA at bcs (budget 3 uA); tap impedance 38 kOhm, no decoupling needed.
+* ---- Switches (design review R6) ----
+* NMOS L = 1u (0.38 V with body at slow_cold), PMOS L = 0.5u (0.55 V). Worst at slow_cold:
+* NMOS 0.5u/1u 175 kOhm, PMOS 0.5u/0.5u 138 kOhm; worst path 38k + 3 x 175k into 49 fF:
+* tau 25 ns, 1e-3 in 175 ns, inside the 420 ns phase. Static bit switches gated by TRIMk
+* itself (no inverters); only the toggles and right-plate switches move in conversion.
 .subckt trimdac VREFP VREFN VCMI X1P X1N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 P1 P1B P1D P1DB P2 P2B P2D P2DB
 + VDD VSS
 

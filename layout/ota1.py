@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------
-# ota1.py: KLayout script drawing ota1 with its CMFB on IHP PCells
+# ota1.py - KLayout script drawing ota1 with its CMFB on IHP PCells
 # ----------------------------------------------------------------------------------------------
 # KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ota1.py
 # Writes build/layout/ota1.gds; with -rd png=doc/ota1_layout.png also the picture.

@@ -1,3 +1,6 @@
+# --------------------------------------------------------------------------------------------
+# test_gmid.py - known-answer tests of the gm/ID table builder
+# --------------------------------------------------------------------------------------------
 """Short tests of the gm/ID table builder (python/mindal/gmid.py).
 
 The known answers come from a synthetic sweep written here: a square-law device

@@ -1,1 +1,4 @@
-"""MINDAL product Python: gm/ID tables from ngspice sweeps of the kit's devices."""
+# --------------------------------------------------------------------------------------------
+# __init__.py - MINDAL product Python
+# --------------------------------------------------------------------------------------------
+"""gm/ID tables, the SNDR measurement, the model's parameters and the command benches."""

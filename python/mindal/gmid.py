@@ -1,22 +1,8 @@
-"""gm/ID tables of the kit's sg13_lv_nmos and sg13_lv_pmos from plain ngspice DC sweeps.
+# --------------------------------------------------------------------------------------------
+# gmid.py - gm/ID and threshold tables of the kit's sg13_lv MOS
+# --------------------------------------------------------------------------------------------
+"""gm/ID tables from ngspice sweeps: python3 -m mindal.gmid --out build/gmid (from python/)."""
 
-For each corner and device type one small deck sweeps the gate of several channel lengths
-(W = 2 um, ng = 1) at once:
-
-  a: VDS = VDD/2, VSB = 0              ID, gm = dID/dVGS (finite differences of the raw ID)
-  b: VDS = VDD/2 + 10 mV, VSB = 0      gds = (ID_b - ID_a) / 10 mV
-  c: VDS = 50 mV, VSB = 0              switch threshold, VSB = 0
-  e: VDS = 50 mV, VSB = VDD/2          switch threshold at mid-rail (body effect)
-
-The threshold is the constant-current one, VGS at ID = 100 nA * W/L (finding R6's
-threshold-against-length sweep for the switch lengths). PMOS figures are magnitudes.
-
-Outputs in the folder given by --out (build output, not committed):
-  {nmos,pmos}_{corner}.csv  l_um, w_um, vds, vgs, id, gm, gds, gm_id, id_w_ua_um, gm_gds
-  vth_{corner}.csv          dev, l_um, vsb, vth
-
-Command line, from python/:  python3 -m mindal.gmid --out ../build/gmid
-"""
 
 from __future__ import annotations
 
@@ -30,6 +16,15 @@ import sys
 from pathlib import Path
 
 import numpy as np
+
+
+# ---- Sweeps (W = 2 um, ng = 1, several L in one deck) ----
+#   a  VDS = VDD/2,         VSB = 0        ID, gm = dID/dVGS
+#   b  VDS = VDD/2 + 10 mV, VSB = 0        gds = (ID_b - ID_a) / 10 mV
+#   c  VDS = 50 mV,         VSB = 0        switch threshold
+#   e  VDS = 50 mV,         VSB = VDD/2    switch threshold at mid-rail (body effect)
+# Threshold: VGS at ID = 100 nA x W/L (design review R6). PMOS figures are magnitudes.
+# Outputs: {nmos,pmos}_{corner}.csv and vth_{corner}.csv in --out (build output).
 
 # name: (model section, supply in V, temperature in C)
 CORNERS = {

@@ -1,0 +1,305 @@
+.. ------------------------------------------------------------------------------------------
+.. datasheet.rst - MINDAL datasheet
+.. ------------------------------------------------------------------------------------------
+
+=======================================================================================
+MINDAL: second-order switched-capacitor delta-sigma modulator with start-up offset trim
+=======================================================================================
+
+1. Description
+==============
+
+MINDAL is a second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator
+(CIFB) for the coulomb counter of a power-management chip. It digitizes the battery-current
+sense voltage over an 8 kHz band at a 1 MHz clock (OSR 64) with +-0.4 V differential full
+scale, on IHP SG13G2 sg13_lv devices at 1.2 V. At every power-up its start-up logic shorts the
+input and searches the code of a signed 5-bit capacitive trim DAC, so that the offset that a
+coulomb counter would integrate for hours is trimmed to within +-1.5 mV. Clock, references and
+bias current come from the chip.
+
+Every figure in this datasheet names its run and its source: transistors (schematic, with
+ota1 from its extracted layout), or the real-number model (model/mindal_model.sv) with its
+parameters from transistor block benches at the same corner. ngspice has no periodic noise
+analysis: the model's noise is an estimate from .noise of each phase's static network,
+integrated over the band that phase samples.
+
+2. Block diagram
+================
+
+The loop and its blocks are drawn below; one block a file in ip/, the top is ip/mindal.spice.
+
+::
+
+              CAL                 TRIM[4:0]
+               |                      |
+   INP/INN --[int1: Cs1 0.2p, Cint1 0.8p]--ota1--u1--[int2: Cs2 0.2p, Cdac2 0.1p, Cint2 0.4p]--ota2--u2
+               ^       ^ trimdac (rppd taps)              ^                                      |
+     VREFP/VREFN by y  |                        VREFP/VREFN by y                          comparator
+               |       |                                  |                               (StrongARM +
+               +-------+------------- y <-----------------+--------------------------------  SR latch)
+   CLK --> clkgen: P1, P1D, P2, P2D (non-overlapping, delayed) and the y-gated DAC drives    DOUT = y
+   IBIAS --> bias: VBP for the OTA mirrors
+
+   CLK, DOUT --> calibration (rtl/calibration.sv) --> RST, CAL, TRIM[4:0], DONE
+
+Coefficients a1 = b1 = Cs1/Cint1 = 1/4, c1 = Cs2/Cint2 = 1/2, a2 = Cdac2/Cint2 = 1/4, from
+0.1 pF cap_cmim units. With x and y in units of VREF = VREFP - VREFN = 0.4 V:
+
+::
+
+   u1[n+1] = u1[n] + b1 x[n] - a1 y[n] + b1 (vos + vtrim)/VREF
+   u2[n+1] = u2[n] + c1 u1[n+1] - a2 y[n]
+   y[n+1]  = sign(u2[n+1])
+
+3. Pins
+=======
+
+The analog core (ip/mindal.spice) has the pins of the first table; the start-up logic
+(rtl/calibration.sv) those of the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 22 44
+
+   * - Pin
+     - Kind
+     - Level at typical
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.2 V, 0 V
+     - one supply for every block
+   * - INP, INN
+     - analog in
+     - VCM +- 0.2 V
+     - input; full scale +-0.4 V differential
+   * - VREFP, VREFN
+     - reference
+     - 0.8 V, 0.4 V
+     - DAC reference and trim divider
+   * - VCM
+     - reference
+     - 0.6 V
+     - input and output common mode
+   * - VCMI
+     - reference
+     - 0.30 V
+     - OTA input common mode (PMOS pairs)
+   * - IBIAS
+     - reference
+     - 1 uA drawn out
+     - bias current into the diode of bias
+   * - CLK
+     - digital in
+     - 1 MHz, 50 %
+     - P1 while high, P2 while low
+   * - RST
+     - digital in
+     - high resets
+     - both integrators' differences to 0, summing nodes to VCMI, comparator latch cleared
+       (DOUT low); changed only at the start of a P1
+   * - CAL
+     - digital in
+     - high shorts
+     - disconnects INP/INN, Cs1 samples VCM on both sides
+   * - TRIM[4:0]
+     - digital in
+     - static
+     - TRIM4 sign, TRIM3:0 magnitude; input-referred correction
+       (-1)^TRIM4 x TRIM[3:0] x about 1.1 mV (a positive code raises the offset)
+   * - DOUT
+     - digital out
+     - CMOS
+     - y; changes after P1D falls (CLK fall + about 5 ns), valid through P2 and the next P1
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 66
+
+   * - Pin
+     - Kind
+     - Function
+   * - clk
+     - in
+     - the modulator's CLK; every output changes on its rising edge (the start of a P1)
+   * - rst_n
+     - in
+     - power-on reset, asserted asynchronously, released through two synchroniser stages
+   * - dout
+     - in
+     - DOUT, sampled on the rising edge
+   * - rst, cal, trim[4:0]
+     - out
+     - to RST, CAL and TRIM[4:0]
+   * - done
+     - out
+     - the search has ended; TRIM is held
+
+4. Operating conditions
+=======================
+
+The rows of section 5 are judged at three corners; the crossings of these ranges were run
+once outside CI (doc/crossings.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15 15 35
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Passives (rppd, cap_cmim)
+   * - tt
+     - typical
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - worst case
+   * - fast_hot
+     - ff
+     - 1.32 V
+     - 125 C
+     - best case
+
+Mismatch rows take 40 fixed-seed samples at slow_cold.
+
+5. Characteristics
+==================
+
+The table gives every row of the specification and the project's own rows with the figure at
+each corner (for mismatch rows the worst of the samples), from the clean-clone CI run of
+commit 5f1fa56 (`signoff run signoff/mindal.toml`; ota1 extracted, the other blocks schematic). The row's text says whether its figure comes from transistors or from the model.
+Where a row was not measured, the reason stands in section 10.
+
+.. include:: datasheet_rows.rst
+
+6. Timing
+=========
+
+The phases of one cycle are given in the table below (one side of each integrator; the other is
+mirrored). The summing-node switches (P1, P2) open before the left-plate switches (P1D, P2D):
+bottom-plate sampling, so their charge injection does not depend on the signal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - Phase
+     - int1
+     - int2
+     - comparator
+   * - P1 (CLK high)
+     - Cs1 samples INP (VCM while CAL) on P1D, right plate at VCMI; trim caps on tap B
+     - integrates: Cs2 left plate to VCM, Cdac2 to VREFN (y = 1) or VREFP, right plates to
+       the summing node
+     - precharges; the SR latch holds y
+   * - P1D falls
+     -
+     - summing node floats: u2 frozen
+     - strobes u2; DOUT settles before P2D rises
+   * - P2 (CLK low)
+     - integrates: Cs1 left plate to VREFP (y = 1) or VREFN on P2D, right plate to the
+       summing node; trim caps on tap A
+     - Cs2 samples u1 on P2D, right plate at VCMI; Cdac2 between VCM and VCMI
+     - holds y
+
+RST high holds both summing nodes of each integrator at VCMI and shorts its outputs together,
+so each Cint keeps its common-mode charge (VCM - VCMI) and loses its difference.
+
+Within each 1 us cycle, measured on the schematic by the clkgen bench (rows clkgen_* of
+section 5): P1 and P2 never overlap (6.6 to 7.3 ns at the three corners, CI run of 5f1fa56;
+4.45 ns at ff, 1.32 V, -40 C, the crossings record doc/crossings.rst); P1D and P2D open about 5 ns after P1 and P2 (bottom-plate sampling);
+the comparator strobes u2 when P1D falls, and DOUT settles before P2D rises. The first
+integrator settles its step within the 420 ns left of a half period (row ota1_settling, from
+the model's GBW, feedback factor and slew).
+
+7. Start-up calibration
+=======================
+
+rtl/calibration.sv runs once after its power-on reset, clocked by CLK:
+
+1. CAL = 1, RST = 1, TRIM = 0 for 26 cycles after the reset's release (two synchroniser
+   cycles and 24 more; the common-mode loops settle from power-up, and at least 20 are needed).
+2. Sign: RST falls, the ones of DOUT are counted over 1024 cycles, d = ones - 512. d > 0 (a
+   positive offset) sets TRIM4 = 1, a negative correction.
+3. Magnitude, TRIM3 to TRIM0: for each bit the trial code is set with RST high for 2 cycles,
+   then 1024 cycles are counted; the bit is kept while the correction has not overshot (d
+   seen from the sign found is >= 0; a tie keeps the bit).
+4. Rounding: one more count of the next code; the code with the smaller ``|d|`` is kept (a tie
+   takes the next code). The code saturates at +-15 and never wraps.
+5. CAL = 0 and RST high for 2 cycles, then RST = 0 and DONE = 1; TRIM is held.
+
+One count of ones is 0.78 mV at the input. DONE rises 6,188 cycles after the reset's release
+(6.19 ms at 1 MHz), or 5,161 cycles when the code saturates (no rounding count): Icarus runs of
+the logic on the model (calbench, scratch runs).
+
+8. Typical curves
+=================
+
+The curves are drawn by python/mindal/plots.py from the folders of the CI run of commit
+5f1fa56 (section 5).
+
+.. figure:: spectrum_model_tt.png
+
+   Output spectrum at -6 dBFS, tone in bin 33 (4.03 kHz), 8192-point Hann window; model at tt.
+
+.. figure:: sndr_level_model.png
+
+   SNDR against input level; model at the three corners.
+
+.. figure:: offset_samples.png
+
+   Input-referred offset over the 40 mismatch samples at slow_cold: before trim (transistors)
+   and after the start-up search (model, with each sample's offset and trim weights).
+
+.. figure:: ota1_loop_gain.png
+
+   ota1 loop gain in its integrating-phase network, extracted layout, three corners.
+
+9. Layout
+=========
+
+ota1 with its CMFB is drawn by layout/ota1.py on the kit's PCells: the input pair as a
+common-centroid array with dummies, the load quad interdigitated, the Miller and CMFB
+capacitors mirrored about the axis, guard rings. It is DRC clean and LVS matched in
+signoff/ota1.toml, and every bench of the modulator simulates its extraction. The other blocks
+are not drawn.
+
+.. figure:: ota1_layout.png
+
+   ota1 with its CMFB.
+
+10. Open items
+==============
+
+What the run of section 5 did not meet or did not measure is listed below; signoff/pending
+holds the same list for CI.
+
+- Untrimmed and calibrated offset: 2 of the 40 samples at slow_cold (11 and 33) give no
+  figure. ngspice stops with "timestep too small" in the transistor run, on the supply ramp and
+  at the bench flip-flop's reset release: a long Newton step through a resolving latch diverges
+  (the kit's PSP 103 has no voltage limiting) and ngspice retries from the diverged iterate.
+  The 38 that ran (CI, 5f1fa56): untrimmed at most 4.09 mV (row 12 mV, transistors),
+  calibrated at most 0.88 mV (row 1.5 mV, the search on the model).
+- CI time: 13,776 CPU seconds against the plan's 7,200 (CI, 5f1fa56), and the mean bench
+  1,890 to 1,968 s a corner against the 1,200 s cap of one run; the whole-loop exit test (reltol 1e-3, at most
+  3 s per simulated microsecond) is not met, for the same ngspice stop.
+- The planted trim fault reruns a trim bench of 153 to 166 s a corner against the plan's 60 s.
+- Not run: the 10 uV offset sweep of design review R3 (0.1 mV steps were run: 0.978 mV worst);
+  the SNDR comparison against an independent package (the deltasigma package does not import
+  on this Python); any layout but ota1's.
+- The model's noise is an estimate from .noise (no periodic noise analysis in ngspice); its
+  settling window is the plan's 420 ns at every corner, not measured from clkgen.
+
+11. Reference
+=============
+
+The design started from the master's thesis "The design and implementation of Sigma-Delta
+modulator for audio band applications" (National Chiao Tung University, Department of
+Communication Engineering, 2009), section 3.3 (system parameters) and section 4.2 (OTA,
+comparator and switches).

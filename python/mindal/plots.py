@@ -1,0 +1,162 @@
+# ----------------------------------------------------------------------------------------------
+# plots.py - the datasheet's curves from a sign-off run's folders
+# ----------------------------------------------------------------------------------------------
+"""The datasheet's curves: python -m mindal.plots --runs build/signoff/mindal/spec --out doc"""
+
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from mindal import sndr  # noqa: E402
+
+# ---- Settings ----
+CORNERS  = ("tt", "slow_cold", "fast_hot")
+FCLK     = 1.0e6
+N_FFT    = sndr.N_FFT
+FIG_SIZE = (5.0, 3.2)
+DPI      = 100
+FIG_RE   = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class PlotError(RuntimeError):
+    """An input of a curve is missing or cannot be read."""
+
+
+def figures(path: Path) -> dict:
+    """Lines 'name = number' of a run log."""
+    if not path.is_file():
+        raise PlotError(f"missing run log {path}")
+    out = {}
+    for line in path.read_text().splitlines():
+        m = FIG_RE.match(line)
+        if m:
+            try:
+                out[m.group(1)] = float(m.group(2))
+            except ValueError:
+                pass
+    return out
+
+
+def save(fig, path: Path) -> None:
+    fig.tight_layout()
+    fig.savefig(path, dpi=DPI)
+    plt.close(fig)
+    print(f"wrote {path}")
+
+
+# ---- 1. Output spectrum at -6 dBFS (model, tt) ----
+def spectrum(runs: Path, out: Path) -> None:
+    bits = sndr.read_bitstream(runs / "model" / "tt" / "bits_-6dbfs.txt", N_FFT)
+    x = sndr.to_full_scale(bits)[-N_FFT:]
+    x = x - np.mean(x)
+    w = 0.5 - 0.5 * np.cos(2.0 * np.pi * np.arange(N_FFT) / N_FFT)
+    p = 2.0 * np.abs(np.fft.rfft(x * w)) ** 2 / (N_FFT * np.sum(w * w))
+    f = np.arange(p.size) * FCLK / N_FFT
+    m = sndr.measure(bits)
+    fig, ax = plt.subplots(figsize=FIG_SIZE)
+    ax.semilogx(f[1:], 10.0 * np.log10(p[1:] / sndr.FULL_SCALE_P + 1e-30), lw=0.6)
+    ax.axvline(FCLK / 2 / sndr.OSR, color="k", ls="--", lw=0.8)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("power (dBFS per bin)")
+    ax.set_title(f"Output spectrum, -6 dBFS tone, model at tt: SNDR {m.sndr_db:.1f} dB",
+                 fontsize=9)
+    ax.set_ylim(-160, 10)
+    ax.grid(True, lw=0.3)
+    save(fig, out / "spectrum_model_tt.png")
+
+
+# ---- 2. SNDR against input level (model, three corners) ----
+def sndr_levels(runs: Path, out: Path) -> None:
+    fig, ax = plt.subplots(figsize=FIG_SIZE)
+    for corner in CORNERS:
+        files = sorted((runs / "model" / corner).glob("bits_*dbfs.txt"))
+        if not files:
+            raise PlotError(f"no level-sweep bitstreams in {runs / 'model' / corner}")
+        pts = []
+        for fpath in files:
+            m = sndr.measure(sndr.read_bitstream(fpath, N_FFT))
+            pts.append((m.signal_dbfs, m.sndr_db))
+        pts.sort()
+        ax.plot([p[0] for p in pts], [p[1] for p in pts], "o-", ms=3, label=corner)
+    ax.set_xlabel("input level, measured (dBFS)")
+    ax.set_ylabel("SNDR (dB)")
+    ax.set_title("SNDR against input level (model)", fontsize=9)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=8)
+    save(fig, out / "sndr_level_model.png")
+
+
+# ---- 3. Offset before and after calibration (40 samples, slow_cold) ----
+def offsets(runs: Path, out: Path) -> None:
+    rows = []
+    for d in sorted((runs / "offset").glob("slow_cold_sample_*"),
+                    key=lambda p: int(p.name.rsplit("_", 1)[1])):
+        fig = figures(d / "command.log")
+        if "offset_mv" in fig and "residual_mv" in fig:
+            rows.append((int(d.name.rsplit("_", 1)[1]), fig["offset_mv"], fig["residual_mv"]))
+    if not rows:
+        raise PlotError(f"no offset figures under {runs / 'offset'}")
+    n = np.array([r[0] for r in rows])
+    fig, ax = plt.subplots(figsize=FIG_SIZE)
+    ax.plot(n, [r[1] for r in rows], "o", ms=4, label="untrimmed (transistors)")
+    ax.plot(n, [r[2] for r in rows], "s", ms=4, label="calibrated (model with the sample's "
+            "offset and weights)")
+    for lim, style in ((12.0, ":"), (1.5, "--")):
+        ax.axhline(lim, color="k", ls=style, lw=0.7)
+        ax.axhline(-lim, color="k", ls=style, lw=0.7)
+    ax.set_xlabel("mismatch sample (seed)")
+    ax.set_ylabel("input-referred offset (mV)")
+    ax.set_title(f"Offset at slow_cold, {len(rows)} of 40 samples", fontsize=9)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7)
+    save(fig, out / "offset_samples.png")
+
+
+# ---- 4. ota1 loop gain in its integrating-phase network (extracted, three corners) ----
+def loop_gain(runs: Path, out: Path) -> None:
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(FIG_SIZE[0], 4.2), sharex=True)
+    for corner in CORNERS:
+        path = runs / "ota1_loop" / corner / "ota1_loop_gain.txt"
+        if not path.is_file():
+            raise PlotError(f"missing {path}")
+        data = np.loadtxt(path)
+        if data.ndim != 2 or data.shape[1] < 4:
+            raise PlotError(f"garbled {path}")
+        a1.semilogx(data[:, 0], 20.0 * np.log10(data[:, 1]), lw=0.8, label=corner)
+        a2.semilogx(data[:, 0], data[:, 3], lw=0.8, label=corner)
+    a1.set_ylabel("|T| (dB)")
+    a2.set_ylabel("phase of T (deg)")
+    a2.set_xlabel("frequency (Hz)")
+    a1.set_title("ota1 loop gain, extracted layout", fontsize=9)
+    for a in (a1, a2):
+        a.grid(True, lw=0.3)
+    a1.legend(fontsize=7)
+    save(fig, out / "ota1_loop_gain.png")
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m mindal.plots")
+    ap.add_argument("--runs", type=Path, default=Path("build/signoff/mindal/spec"))
+    ap.add_argument("--out", type=Path, default=Path("doc"))
+    args = ap.parse_args(argv)
+    try:
+        args.out.mkdir(parents=True, exist_ok=True)
+        for draw in (spectrum, sndr_levels, offsets, loop_gain):
+            draw(args.runs, args.out)
+    except (PlotError, sndr.BitstreamError, OSError, ValueError) as err:
+        print(f"plots: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

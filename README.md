@@ -4,14 +4,18 @@ MINDAL is a second-order, 1-bit, fully differential switched-capacitor delta-sig
 (CIFB) IP for the coulomb counter of a power-management chip. It digitizes the battery-current
 sense voltage over an 8 kHz band at a 1 MHz clock (OSR 64), +-0.4 V differential full scale, on
 IHP SG13G2 sg13_lv devices at 1.2 V (1.08 to 1.32 V, -40 to 125 C), and trims its own offset
-at every power-up (a signed 5-bit capacitive trim DAC; the start-up logic that searches the
-code is not built yet). Clock, references and bias current come from the chip.
+at every power-up: synthesisable start-up logic (rtl/calibration.sv) shorts the input and
+searches the code of a signed 5-bit capacitive trim DAC. Clock, references and bias current
+come from the chip. The datasheet is doc/datasheet.rst.
 
-This is stage 2: every analog block at transistor level, the clock generator from plain gates,
-ota1 with its CMFB drawn (DRC clean, LVS matched, simulated extracted in every bench of the
-modulator), corners and mismatch closed on the schematic, judged by the sign-off tool. The
-real-number model, the start-up logic and its flow, and the datasheet are not built yet
-(signoff/pending lists them, with the CI time budget, which is not met).
+This is stage 3: every analog block at transistor level, ota1 with its CMFB drawn (DRC clean,
+LVS matched, simulated extracted in every bench of the modulator), corners and mismatch judged
+on transistors by the sign-off tool; a real-number model of the loop (model/mindal_model.sv)
+whose parameters come from transistor block benches at the same corner; the start-up logic
+with its bench on the model, its reset test and its OpenROAD flow; the SNDR measurement
+(python/mindal/sndr.py). What is not met stands in signoff/pending: the CI time budget and the
+whole-loop exit test, 2 of the 40 offset samples, which stop in ngspice, and the planted trim
+fault's bench time.
 
 ## Block diagram
 
@@ -35,43 +39,49 @@ ip/mindal.spice.
 
 ## Results
 
-"CI" is the clean-clone run of `bash .ci/run` at commit b86d6e8 (8 cores, empty HOME; it ended
-SIGNOFF OPEN for signoff/mindal.toml and SIGNOFF PASS for signoff/ota1.toml, exit 0); "sim" a
-recorded `signoff sim` run; "crossings" the runs of doc/crossings.rst. ota1's figures, and every
-modulator bench's ota1, are from its extracted layout (signoff labels the rows "met on the
-schematic" because the other blocks are schematics); everything else is schematic. Nothing
-comes from the model, which is not built. The one transistor row not met is the untrimmed
-offset: 2 of its 40 samples stop in ngspice (notes/sim-timestep-whole-loop.md); it stands in
-signoff/pending with the worst of the 38 that ran, as do the model, calibration, logic and
-flow rows. The planted trim fault was caught (120 s).
+"CI" is the clean-clone run of `bash .ci/run` at commit 5f1fa56 (8 cores, empty HOME, a fresh temporary folder; exit 0):
+signoff/mindal.toml ended SIGNOFF OPEN (only the two offset rows, on the pending list, were
+open) and signoff/ota1.toml SIGNOFF PASS. "sim" is a recorded `signoff sim` run, "make X" a
+recorded target outside CI. Sources: "transistors" are schematics with ota1 from its extracted
+layout in every modulator bench (signoff labels these rows "met on the schematic"); "model" is
+the loop model with its parameters from transistor block benches at the same corner (noise
+estimated from .noise). All four planted faults were caught: bias_diode_width (the model's
+settling row), calibration_sign_reversed (calbench), trim_sign_reversed (trim range) and the
+layout fault ota1_cross_gates_swapped (LVS).
 
-| row (specification) | limit | tt | slow_cold | fast_hot | source |
+| row (specification or own) | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
 | ota1 DC gain in its integrator network | >= 50 dB | 56.0 | 55.2 | 54.8 | CI, ota1_loop, extracted |
-| ota1 phase margin (Cs2 + 0.2 pF load) | >= 60 deg | 76.8 | 80.9 | 72.6 | CI, ota1_loop, extracted |
-| ota1 phase margin, drawn block alone | >= 60 deg | 76.8 | 80.9 | 72.6 | CI, signoff/ota1.toml, extracted |
+| ota1 phase margin (Cs2 + 0.2 pF) | >= 60 deg | 76.8 | 80.9 | 72.6 | CI, ota1_loop, extracted |
 | ota1 CM loop phase margin | >= 45 deg | 131.2 | 131.3 | 131.6 | CI, ota1_loop, extracted |
 | ota2 phase margin (comparator load) | >= 60 deg | 76.2 | 82.4 | 71.3 | CI, ota2_loop, schematic |
 | ota2 CM loop phase margin | >= 45 deg | 133.1 | 133.4 | 129.5 | CI, ota2_loop, schematic |
-| untrimmed offset, 40 samples at slow_cold | <= 12 mV | | 4.09 worst of 38; samples 11 and 33 stopped | | CI, offset, schematic with ota1 extracted |
-| trim range | >= 15 mV | 16.42 | 16.34 | 16.62 | CI, trim, schematic with ota1 extracted |
-| bitstream mean error, half-scale DC, 256 cycles | <= 2 %FS | 0 | 0 | 0.78 | CI, mean, schematic with ota1 extracted |
-| power, supply and references | <= 90 uW at tt | 24.2 | (22.2) | (27.2) | CI, mean, schematic with ota1 extracted |
-| start-up from 0 V, common modes within 20 mV | <= 20 us | 12.2 | 1.2 | 16.2 | CI, startup, schematic with ota1 extracted |
-| ota1 latch margin, 40 samples (own row) | >= 8 % | | 43.6 worst | | CI, ota1_loop, extracted |
-| ota2 latch margin, 40 samples (own row) | >= 8 % | | 42.5 worst | | CI, ota2_loop, schematic |
-| clkgen non-overlap (own row, 3 to 40 ns) | 3..40 ns | 6.58 | 7.27 | 6.91 | CI, clkgen, schematic; 4.45 at ff 1.32 V -40 C (crossings) |
-| clkgen P1D fall to P2D rise over strobe-to-Y (own row) | >= 2 | 6.80 | 3.87 | 9.90 | CI, clkgen, schematic |
-| calibrated offset, SNDR, model agreement, logic and flow rows | | not built | | | pending |
+| untrimmed offset, 40 samples | <= 12 mV | | 4.09 worst of 38; samples 11, 33 stopped | | CI, offset, transistors |
+| calibrated offset, 40 samples | <= 1.5 mV | | 0.88 worst of 38; samples 11, 33 stopped | | CI, offset, transistor offset and weights, search on the model |
+| trim range | >= 15 mV | 16.42 | 16.34 | 16.62 | CI, trim, transistors |
+| bitstream mean error, half-scale DC | <= 2 %FS | 0 | 0 | 0.78 | CI, mean, transistors |
+| model against transistors, same mean | <= 2 %FS | 0 | 0.78 | 0 | CI, mean, transistors and model |
+| power, supply and references | <= 90 uW at tt | 24.2 | | | CI, mean, transistors |
+| SNDR at -6 dBFS, bin 33 | >= 60 dB | 66.3 | 65.6 | 64.1 | CI, model |
+| SNDR at tt (stretch) | >= 66 dB | 66.3 | | | CI, model |
+| dynamic range (stretch) | >= 72 dB | 72.5 | (73.2) | (71.1) | CI, model |
+| start-up from 0 V, common modes within 20 mV | <= 20 us | 12.2 | 1.2 | 16.2 | CI, startup, transistors |
+| calibration bench failures | 0 | 0 | | | CI, calbench (231 cases, model) |
+| unknown outputs after reset | 0 | 0 | | | CI, resettest (Icarus) |
+| flow violations; setup, hold slack | 0; >= 0 ns | 0; 98.68; 0.127 | | | CI, flow (ORFS, slow and fast, 5 % derate) |
+| ota1 settling error, 0.2 V step (own) | <= 0.1 % | 0.0003 | 0.0001 | 0.0015 | CI, model parameters from the block benches |
+| ota1 / ota2 latch margin, 40 samples (own) | >= 8 % | | 43.6 / 42.5 worst | | CI, ota1_loop (extracted), ota2_loop |
+| clkgen non-overlap (own) | 3..40 ns | 6.58 | 7.27 | 6.91 | CI, clkgen, schematic; 4.45 at ff 1.32 V -40 C (crossings) |
+| clkgen P1D fall to P2D rise over strobe-to-Y (own) | >= 2 | 6.80 | 3.87 | 9.90 | CI, clkgen, schematic |
 
-ota1 is drawn (layout/ota1.py, doc/ota1_layout.png): DRC clean and LVS matched in CI, with the
-planted layout fault (the cross-coupled gates swapped) caught by LVS. Every block's shortest
-bench met its rows at the five crossings of the ranges (doc/crossings.rst). In CI the offset
-bench's bit weights were 1.08 to 1.22 mV over the 38 samples, and the summing-node common mode
-after release 0.3028 to 0.3036 V; the OTA gains over 40 samples at slow_cold 54.2 to 55.9 dB
-(ota1) and 53.5 to 55.3 dB (ota2). The comparator's input-referred offset at slow_cold is
-6.2 mV sigma, -17.2 to +15.5 mV over 39 of 40 samples (one stopped; make cmp-offset,
-doc/runs/cmp_offset_slow_cold_40.txt); the loop shapes it, and no row uses it.
+Recorded outside CI: the first calibration count after the logic's power-on reset, from 0 V at
+tt, 32 ones of 64 on transistors and 32 on the model (make r1-count, doc/runs/r1_count_tt.txt);
+the start-up search on the model swept from -17 to +17 mV in 0.1 mV steps with the weights of
+the 38 samples of CI run 4dd2e87 (the same circuit and figures), worst residual 0.978 mV, no saturation
+error (make offset-sweep, doc/runs/offset_sweep_slow_cold.txt; the 10 uV steps of design review
+R3 were not run). The comparator's input-referred offset at slow_cold: 6.2 mV sigma over 39 of
+40 samples (make cmp-offset, doc/runs/cmp_offset_slow_cold_40.txt). The datasheet
+(doc/datasheet.rst) gives every row with its figure at each corner and the main curves.
 
 ## Tools this project needs
 
@@ -82,38 +92,47 @@ doc/runs/cmp_offset_slow_cold_40.txt); the loop shapes it, and no row uses it.
   OPEN means that everything that failed is on the pending list (signoff/pending).
 - ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), KLayout (the kit's
   PCells draw ota1; signoff runs the kit's DRC, Magic and netgen for LVS and extraction),
-  Python 3 with venv, GNU make, patch.
+  Icarus Verilog (the model, the logic's benches), Yosys and OpenROAD with
+  OpenROAD-flow-scripts in $FLOW_HOME (default /opt/orfs/flow; the logic's flow), Python 3 with
+  venv, GNU make, patch.
 
 ## The two commands
 
     make demo          # the main job: the whole modulator at typical on a half-scale input;
-                       # prints the bitstream mean (mean_fs, error_pct) and power_uw
+                       # prints the bitstream mean (mean_fs, error_pct), power_uw and
+                       # the model's mean at the same corner (model_diff_pct)
     make test          # all set-up (venv, gm/ID tables, ota1's GDS), the project's tests,
                        # then signoff run on each configuration in signoff/
 
 `bash .ci/run` installs what is missing, calls `make test`, and prints signoff/pending, each
-simulation run's time with their total, and the CPU seconds of the whole of make test.
-In the CI run above make test took 2,274 s of wall time on 8 cores; its 144 simulation runs
-took 11,057 s (the CPU total of make test: 11,085 s) against the plan's 7,200 s, and the mean
-bench 1,489 to 1,508 s a corner against the 1,200 s cap of one run (offset: 40 runs, 4,686 s;
-startup 192 to 200 s; trim 119 to 120 s and the fault's three reruns 343 s). The run before it,
-at commit 254ccbb with the same figures, took 12,666 s; the last one of the first pass 21,109 s.
-On a 2-core machine these 11,057 s alone would take about 92 minutes of the 120. The CI time
-budget is not met and stands in signoff/pending, with the whole-loop exit test
-(notes/sim-timestep-whole-loop.md).
+simulation run's time with their total, and the CPU seconds of the whole of make test. In the
+CI run above make test took 3,005 s of wall time on 8 cores; its 171 simulation runs took
+13,776 s (CPU of make test 13,803 s) against the plan's 7,200 s. The mean bench took 1,890 to
+1,968 s a corner against the 1,200 s cap of one run; the 40 offset runs 5,189 s; startup 223
+to 236 s; trim 126 to 153 s and the trim fault's reruns 153 to 166 s; the model bench 26 to
+31 s; the flow 143 s; calbench 87 s. The runs of commits 031ce11 and 7be15ca, with the same
+figures, took 12,087 s and 11,157 s: the time of a run moves with the machine's load. On a
+2-core machine 12,087 to 13,776 s would take 100 to 115 minutes of the 120. The CI time
+budget is not met and stands in signoff/pending, with the whole-loop exit test: the whole loop
+stops in ngspice at looser tolerances (notes/sim-timestep-whole-loop.md). The commit after
+5f1fa56 changes only documents, the pending list's figures and configuration comments; it was
+not rerun in CI.
 
 Outside CI: `make latch` (latch margins over 40 samples at both extreme corners), `make -j4
-crossings` (each block's shortest bench at the crossings; doc/crossings.rst), `make
-cmp-offset` (the comparator's input-referred offset over 40 samples at slow_cold; its
-record is doc/runs/cmp_offset_slow_cold_40.txt).
+crossings` (doc/crossings.rst), `make cmp-offset`, `make r1-count` and `make offset-sweep`
+(records in doc/runs/). `PYTHONPATH=python build/venv/bin/python -m mindal.plots` and
+`-m mindal.datasheet` redraw the datasheet's curves and table from a sign-off run's folders.
 
 ## Layout of the project
 
-ip/ blocks, bench/ ngspice decks, layout/ the drawing script of ota1, python/mindal/ gm/ID
-tables (product code, with tests in tests/), tests/cases/ inputs written here, tests/faults/
+ip/ blocks, bench/ ngspice decks and the SystemVerilog benches, model/ the real-number loop
+model, rtl/ the start-up calibration logic, flow/ its OpenROAD flow, layout/ the drawing script
+of ota1, python/mindal/ product code (gm/ID tables, the SNDR measurement, the model's
+parameters, the command benches, the datasheet's curves; tests in tests/), tests/cases/ inputs written here, tests/faults/
 planted faults, signoff/ configurations (mindal.toml kind models, ota1.toml kind analog), locked
 limits copies and pending list, signoff/records/ the configuration of the recorded runs outside
-CI, doc/ the review table (design_review.rst), the crossings record (crossings.rst), records of
+CI, doc/ the datasheet (datasheet.rst, its generated row table and curves), the review table
+(design_review.rst), the crossings record (crossings.rst), records of
 sweeps outside CI (runs/) and the layout picture, notes/ design failures with cause and fix.
 Design starting point: "The design and implementation of Sigma-Delta modulator for audio
 band applications" (master's thesis, National Chiao Tung University, Department of
