@@ -49,11 +49,24 @@ RT4  t4_s trim4  1k
 * the bench flip-flop's clock edges (notes/sim-timestep-whole-loop.md).
 stop when time > 3u
 run
-* A stop before the pause is final: a resume would start a second run from 0 s.
+* A stop on the ramp (a latch solved in one long step) gets one rerun from 0 s at trtol 0.3:
+* shorter steps; samples 11 and 33 at slow_cold, which stopped at trtol 1, ran through.
+* A stop before the pause ends run, and a resume would start a second run from 0 s.
 let tramp = time[length(time)-1]
 if tramp < 3u
-  echo "the transient stopped at $&tramp s: no figures"
-  quit 1
+  echo "the transient stopped at $&tramp s: rerun through the ramp at trtol 0.3"
+  delete all
+  stop when time > 3u
+  option trtol=0.3
+  run
+  let tramp = time[length(time)-1]
+  if tramp < 3u
+    echo "the rerun stopped at $&tramp s: no figures"
+    quit 1
+  end
+  echo "ramp_reruns = 1"
+else
+  echo "ramp_reruns = 0"
 end
 delete all
 option trtol=3

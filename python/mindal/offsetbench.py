@@ -18,7 +18,7 @@ SOURCES = [ROOT / "rtl" / "calibration.sv", ROOT / "model" / "mindal_model.sv",
 
 # ---- Figures ----
 DRIFT_FIGURES = ("offset_mv", "offset_abs_mv", "w1_mv", "w2_mv", "w4_mv", "w8_mv", "vx_cm_v",
-                 "u1_start_mv")
+                 "u1_start_mv", "ramp_reruns")
 CAL_FIGURES   = ("code", "residual_mv", "residual_abs_mv")
 
 

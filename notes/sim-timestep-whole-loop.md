@@ -171,3 +171,22 @@ trtol 1 and go on at trtol 3 (trim: 16.42 / 16.34 / 16.62 mV as before, 115 s a 
 250). The exit test (reltol 1e-3 at ngspice's trtol, 3 s per simulated us) is not met, and the
 mean bench stays above the 1,200 s cap of one run: a CPU-time fix needs ngspice to restart a
 rejected step from the last accepted point, or the kit's PSP 103 to limit its voltages.
+
+## Third pass: one rerun of a sample that stops on the ramp
+
+Seen: the two offset samples that stop at trtol 1 (11 at 0.413 us on the ramp, 33 at
+2.0003 us at the flip-flop's reset release; `signoff sim signoff/mindal.toml offset --corner
+slow_cold --samples 33`, schematic, ota1 extracted) stop in the same place on every run: the
+stop is repeatable, not a matter of load.
+
+Tried (scratch copies of the two sample decks, each run to the end): the first 3 us at
+reltol 1e-5, at trtol 0.3, and at both, then the bench's trtol 3. All six runs went through;
+the offsets agree within 0.04 uV across the three settings (sample 11: 1.9817 to 1.9818 mV;
+sample 33: -1.3878 mV), 98 to 124 s a run with 7 runs on the 8 cores.
+
+Fix: the offset and trim benches rerun a transient that stops before the 3 us pause once from
+0 s at trtol 0.3 (shorter steps, so no step spans a latch's first resolution), then go on at
+trtol 3 as before. They print ramp_reruns (0 or 1); a rerun that stops too ends the run without
+figures. Samples 11 and 33 then gave 1.9818 and -1.3878 mV, codes -2 and +1, residuals 0.335
+and 0.275 mV; sample 1, which needs no rerun, gave its figures to the last digit. This cures
+the stop of a sample, not the solver's divergence: a sample can still stop on its rerun.
