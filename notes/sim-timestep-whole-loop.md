@@ -181,8 +181,8 @@ stop is repeatable, not a matter of load.
 
 Tried (scratch copies of the two sample decks, each run to the end): the first 3 us at
 reltol 1e-5, at trtol 0.3, and at both, then the bench's trtol 3. All six runs went through;
-the offsets agree within 0.04 uV across the three settings (sample 11: 1.9817 to 1.9818 mV;
-sample 33: -1.3878 mV), 98 to 124 s a run with 7 runs on the 8 cores.
+the offsets agree within 0.2 uV across the three settings (sample 11: 1.98168 to 1.98184 mV;
+sample 33: -1.38782 to -1.38785 mV), 98 to 124 s a run with 7 runs on the 8 cores.
 
 Fix: the offset and trim benches rerun a transient that stops before the 3 us pause once from
 0 s at trtol 0.3 (shorter steps, so no step spans a latch's first resolution), then go on at
