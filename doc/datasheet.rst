@@ -172,9 +172,10 @@ Mismatch rows take 40 fixed-seed samples at slow_cold.
 ==================
 
 The table gives every row of the specification and the project's own rows with the figure at
-each corner (for mismatch rows the worst of the samples), from the clean-clone CI run of
-commit 5f1fa56 (`signoff run signoff/mindal.toml`; ota1 extracted, the other blocks schematic). The row's text says whether its figure comes from transistors or from the model.
-Where a row was not measured, the reason stands in section 10.
+each corner (for mismatch rows the worst of the samples), from the clean-clone CI run of commit
+ae900c7 (`signoff run signoff/mindal.toml`; ota1 extracted, the other blocks schematic). The
+row's text says whether its figure comes from transistors or from the model. Where a row was not
+measured, the reason stands in section 10.
 
 .. include:: datasheet_rows.rst
 
@@ -212,7 +213,7 @@ RST high holds both summing nodes of each integrator at VCMI and shorts its outp
 so each Cint keeps its common-mode charge (VCM - VCMI) and loses its difference.
 
 Within each 1 us cycle, measured on the schematic by the clkgen bench (rows clkgen_* of
-section 5): P1 and P2 never overlap (6.6 to 7.3 ns at the three corners, CI run of 5f1fa56;
+section 5): P1 and P2 never overlap (6.6 to 7.3 ns at the three corners, CI run of ae900c7;
 4.45 ns at ff, 1.32 V, -40 C, the crossings record doc/crossings.rst); P1D and P2D open about 5 ns after P1 and P2 (bottom-plate sampling);
 the comparator strobes u2 when P1D falls, and DOUT settles before P2D rises. The first
 integrator settles its step within the 420 ns left of a half period (row ota1_settling, from
@@ -234,6 +235,13 @@ rtl/calibration.sv runs once after its power-on reset, clocked by CLK:
    takes the next code). The code saturates at +-15 and never wraps.
 5. CAL = 0 and RST high for 2 cycles, then RST = 0 and DONE = 1; TRIM is held.
 
+The trim DAC alone, on ideal virtual grounds with ideal phases (trimdac bench, schematic, CI
+run of ae900c7), corrects +15.86 / +15.94 / +16.31 mV at code +15 and -16.28 / -16.11 /
+-16.53 mV at code -15 at tt / slow_cold / fast_hot, as an input over Cs1; in the modulator
+(trim bench) the range is 16.42 / 16.34 / 16.62 mV. Over the 40 mismatch samples at slow_cold
+each bit's correction over its weight is 1.112 to 1.225 mV (TRIM0), 1.084 to 1.185 mV (TRIM1),
+1.101 to 1.143 mV (TRIM2) and 1.081 to 1.100 mV (TRIM3) (offset bench, same run).
+
 One count of ones is 0.78 mV at the input. DONE rises 6,188 cycles after the reset's release
 (6.19 ms at 1 MHz), or 5,161 cycles when the code saturates (no rounding count): Icarus runs of
 the logic on the model (calbench, scratch runs).
@@ -242,7 +250,7 @@ the logic on the model (calbench, scratch runs).
 =================
 
 The curves are drawn by python/mindal/plots.py from the folders of the CI run of commit
-5f1fa56 (section 5).
+ae900c7 (section 5).
 
 .. figure:: spectrum_model_tt.png
 
@@ -280,19 +288,17 @@ are not drawn.
 What the run of section 5 did not meet or did not measure is listed below; signoff/pending
 holds the same list for CI.
 
-- Untrimmed and calibrated offset: 2 of the 40 samples at slow_cold (11 and 33) give no
-  figure. ngspice stops with "timestep too small" in the transistor run, on the supply ramp and
-  at the bench flip-flop's reset release: a long Newton step through a resolving latch diverges
-  (the kit's PSP 103 has no voltage limiting) and ngspice retries from the diverged iterate.
-  The 38 that ran (CI, 5f1fa56): untrimmed at most 4.09 mV (row 12 mV, transistors),
-  calibrated at most 0.88 mV (row 1.5 mV, the search on the model).
-- CI time: 13,776 CPU seconds against the plan's 7,200 (CI, 5f1fa56), and the mean bench
-  1,890 to 1,968 s a corner against the 1,200 s cap of one run; the whole-loop exit test (reltol 1e-3, at most
-  3 s per simulated microsecond) is not met, for the same ngspice stop.
-- The planted trim fault reruns a trim bench of 153 to 166 s a corner against the plan's 60 s.
-- Not run: the 10 uV offset sweep of design review R3 (0.1 mV steps were run: 0.978 mV worst);
-  the SNDR comparison against an independent package (the deltasigma package does not import
-  on this Python); any layout but ota1's.
+- CI time: 10,906 CPU seconds against the plan's 7,200 (CI, ae900c7), and the mean bench 1,525
+  to 1,570 s a corner against the 1,200 s cap of one run; the whole-loop exit test (reltol 1e-3,
+  at most 3 s per simulated microsecond) is not met: ngspice stops with "timestep too small" at
+  looser tolerances, where a long Newton step through a resolving latch diverges (the kit's PSP
+  103 has no voltage limiting) and ngspice retries from the diverged iterate.
+- Calibration residual on the model over -17 to +17 mV in 10 uV steps with the 40 samples'
+  weights (make offset-sweep, CI run e44a20c's weights): worst 1.0046 mV in sample 37 at
+  +0.22 mV, against the plan's 1.0 mV (design review R3); the row's 1.5 mV is met. The count
+  of 1024 cycles errs by up to 0.74 of a count, not the half count the plan budgets.
+- Not run: the SNDR comparison against an independent package (the deltasigma package does not
+  import on this Python); any layout but ota1's.
 - The model's noise is an estimate from .noise (no periodic noise analysis in ngspice); its
   settling window is the plan's 420 ns at every corner, not measured from clkgen.
 

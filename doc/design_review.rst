@@ -57,17 +57,23 @@ The table lists each finding once, in the order of the reviews.
      - slow_cold: the PMOS pairs starve, about 20 spoilt cycles after every reset
      - high
      - differential RST: summing nodes to VCMI, outputs shorted, released at a P1 start
-     - offset bench prints vx_cm_v at the first P2 after release: vx_cm_v 0.3028 to 0.3036 V in the 38 of 40 samples at slow_cold that ran (CI); startup from 0 V: every common mode within 20 mV by 12.2 / 1.2 / 16.2 us at tt / slow_cold / fast_hot (CI)
-       ; first count after the logic's power-on reset, from 0 V at tt: 32 ones of 64 on
-       transistors and 32 on the model (make r1-count, doc/runs/r1_count_tt.txt)
-     - met; 2 offset samples stop in ngspice (N1)
+     - offset bench prints vx_cm_v at the first P2 after release: vx_cm_v 0.3028 to 0.3036 V in
+       the 40 samples at slow_cold (CI, ae900c7); startup from 0 V: every common mode within 20
+       mV by 12.2 / 1.2 / 16.2 us at tt / slow_cold / fast_hot (CI); first count after the
+       logic's power-on reset, from 0 V at tt: 32 ones of 64 on transistors and 32 on the model
+       (make r1-count, doc/runs/r1_count_tt.txt)
+     - met
    * - R2
      - trim capacitors hard-wired to the virtual ground pass no net charge
      - every corner: trim range about 0
      - high
      - each trim bit a switched-capacitor branch like Cs1, on rppd divider taps
-     - trim bench (codes 0, +15, -15): range_mv 16.42 / 16.34 / 16.62, lsb_mv 1.102 / 1.093 / 1.110 at tt / slow_cold / fast_hot, sign_errors 0 (CI); 16.37 to 16.57 mV at the five crossings; offset bench bit weights (codes +1, -2, +4,
-       -8, 40 samples at slow_cold): w1 1.095 to 1.156, w2 1.108 to 1.140, w4 1.094 to 1.122, w8 1.084 to 1.099 mV (CI, 37 samples)
+     - trim bench (codes 0, +15, -15): range_mv 16.42 / 16.34 / 16.62, lsb_mv 1.102 / 1.093 /
+       1.110 at tt / slow_cold / fast_hot, sign_errors 0 (CI); 16.37 to 16.57 mV at the five
+       crossings; offset bench bit weights (codes +1, -2, +4, -8, 40 samples at slow_cold): w1
+       1.112 to 1.225, w2 1.084 to 1.185, w4 1.101 to 1.143, w8 1.081 to 1.100 mV (CI, ae900c7,
+       40 samples); trimdac bench (the DAC alone on ideal virtual grounds): range 15.86 / 15.94
+       / 16.31 mV, sign_errors 0 (CI)
      - met on the schematic
    * - R3
      - the calibration residual budget does not add up; a truncating search misses
@@ -81,10 +87,14 @@ The table lists each finding once, in the order of the reviews.
        failures 0 (CI); the logic fault calibration_sign_reversed fails it (CI). Worst
        residual with the unequal weights 1.000 mV (scratch 100 uV sweep of calbench): the
        count errs by up to 0.74 of a count, not the 0.5 of the plan's budget (N5); make
-       offset-sweep with the weights of the 38 samples that ran in CI (4dd2e87), -17 to +17 mV
-       in 0.1 mV steps: worst 0.978 mV, no saturation error (doc/runs/offset_sweep_slow_cold.txt;
-       the 10 uV steps not run)
-     - met at the row's 1.5 mV; the plan's 1.0 mV met by those weights (N5)
+       offset-sweep STEP=0.01 with the weights of the 40 samples of CI run e44a20c (the same
+       circuit and figures as ae900c7), -17 to +17 mV in 10 uV steps: worst residual
+       1.0046 mV (sample 37, whose TRIM0 weighs 1.2246 mV, at +0.22 mV: the search ends on
+       code -1, at +0.21 and +0.23 mV on code 0), next worst 0.9872 mV; no saturation error;
+       the plan's 1.0 mV missed by 4.6 uV in that one sample (N5)
+       (doc/runs/offset_sweep_slow_cold.txt)
+     - met at the row's 1.5 mV; the plan's 1.0 mV missed in 1 of 40 samples by 4.6 uV (N5,
+       signoff/pending)
    * - R4
      - a CMFB on the tail is positive feedback
      - the outputs latch at a rail at power-up
@@ -142,16 +152,23 @@ The table lists each finding once, in the order of the reviews.
      - CI over its time limit
      - medium
      - per-run times printed by .ci/run; the budget of section Budgets (CI time) of the plan
-     - .ci/run prints each simulation run's time, their total and the CPU seconds of make test; the last clean-clone run (5f1fa56, 8 cores): 171 runs, 13,776 s; CPU of make test 13,803 s; mean 1,890 to 1,968 s a corner, offset 5,189 s for 40 samples, startup 223 to 236 s, trim 126 to 153 s, model 26 to 31 s, flow 143 s, calbench 87 s (the runs of 031ce11 and 7be15ca: 12,087 s and 11,157 s)
-     - open: 13,776 CPU seconds against 7,200 (signoff/pending)
+     - .ci/run prints each simulation run's time, their total and the CPU seconds of make test;
+       the last clean-clone run (ae900c7, 8 cores): 172 runs, 10,906 s; CPU of make test 10,898
+       s; mean 1,525 to 1,570 s a corner, offset 4,332 s for 40 samples (102 to 124 s each),
+       startup 179 to 198 s, trim 100 to 101 s, trimdac 3 to 5 s, model 21 to 23 s, flow 128 s,
+       calbench 50 s (the runs of e44a20c, 5f1fa56, 031ce11 and 7be15ca: 12,778, 13,776, 12,087
+       and 11,157 s)
+     - open: 10,906 CPU seconds against 7,200 (signoff/pending)
    * - C1
      - trim polarity: the plan's taps give the opposite sign to the port table
      - the calibration keeps every bit and ends near 21.5 mV for a +5 mV offset
      - high
      - X1P-side branches take the higher tap VH on P1D for TRIM4 = 0
-     - trim bench prints sign_errors and a signed range_mv; planted fault
-       trim_sign_reversed must fail trim_range: trim_sign_reversed caught (CI, 5f1fa56); its rerun is three trim runs of 153 to 166 s (the plan aims at 60 s)
-     - met; fault bench time open (signoff/pending)
+     - trim bench prints sign_errors and a signed range_mv; the trimdac bench (the DAC alone,
+       3 to 5 s a corner) prints sign_errors for own row trimdac_sign; planted fault
+       trim_sign_reversed must fail trimdac_sign: caught (CI, ae900c7; 3 s a corner,
+       against 102 to 122 s when it reran the trim bench in CI run e44a20c)
+     - met
    * - C2
      - OTA2 never simulated with mismatch
      - OTA2's quad latches unseen near weak inversion at -40 C
@@ -166,11 +183,11 @@ The table lists each finding once, in the order of the reviews.
      - one offset run per sample: power-on, code 0 drift for 4 cycles, then codes +1, -2, +4,
        -8 for 2 cycles each without RST (24.6 us; the plan's 31 us, and the first cut's
        36.6 us with 8 and 4 cycles, cut down); trtol 3 after the supply ramp
-     - 40 runs, 5,189 s in all with the search on the model (the 38 that ran through 128 to
-       145 s each), against 40 x 260 s at 36.6 us and trtol 1 and the plan's 2,600 s (CI,
-       5f1fa56, 8 cores); the model's search takes under a second a sample; offsets within 17 uV of the 36.6 us bench in five
-       samples; a 6.25 us power-on reset moved the offset by up to 5 mV
-       (notes/offset-power-on-reset.md)
+     - 40 runs, 4,332 s in all (102 to 124 s each) with the search on the model, against 40 x
+       260 s at 36.6 us and trtol 1 and the plan's 2,600 s (CI, ae900c7, 8 cores, eight runs at
+       a time); about 90 s a run with one run alone (a scratch run); the model's search takes
+       under a second a sample; offsets within 17 uV of the 36.6 us bench in five samples; a
+       6.25 us power-on reset moved the offset by up to 5 mV (notes/offset-power-on-reset.md)
      - built; its time open (signoff/pending)
    * - S2
      - the mean bench cannot meet the 1,200 s cap of one run at reltol 1e-4
@@ -182,7 +199,7 @@ The table lists each finding once, in the order of the reviews.
      - exit test not met: at reltol 1e-3 the whole loop stops at every setting tried (trtol 7
        or 1, maximum step 1 ns); at reltol 1e-4 trtol 7 it stops at the strobe; trtol 3 ran the
        308 us mean bench through at the three corners in 1,921 to 1,989 s on a loaded machine
-       (sim) and 1,890 to 1,968 s in CI (5f1fa56, with the model's part of about 20 s), above
+       (sim) and 1,525 to 1,570 s in CI (ae900c7, with the model's part of about 20 s), above
        the 1,200 s cap (notes/sim-timestep-whole-loop.md, attempts recorded there)
      - open (signoff/pending)
    * - S3
@@ -191,7 +208,7 @@ The table lists each finding once, in the order of the reviews.
      - high
      - the logic holds RST for at least 20 cycles after its own reset
      - calbench measures the cycles from the logic's reset release to its first count: 26
-       (CI, 5f1fa56: failures 0); the first count from 0 V matched the model's (R1)
+       (CI, ae900c7: failures 0); the first count from 0 V matched the model's (R1)
      - met
    * - S4
      - the benches' fixed-delay y lands inside P2D once clkgen is faster
@@ -200,23 +217,26 @@ The table lists each finding once, in the order of the reviews.
      - y in the offset and trim benches from a kit flip-flop dividing P1DB by two
        (bench/ydiv.inc)
      - clkgen bench prints p1d_p2d_ns; offset and trim benches run with it: P1D fall to P2D rise 6.35 / 6.99 / 6.84 ns against strobe-to-Y 0.93 / 1.81 / 0.69 ns, ratio 3.9 to 9.9 at the three corners and the crossings (sim, crossings); the trim bench ran with the flip-flop y at every corner (CI)
-     - met; the flip-flop's reset release is one of the 2 offset stops (N1)
+     - met; the flip-flop's reset release is where sample 33 stops at trtol 1 (N1)
    * - N1
      - the whole-loop transient stops with "timestep too small" at reltol 1e-3, and 2 of 40
        offset samples stop at reltol 1e-4
-     - offset_untrimmed not measured in samples 11 and 33 at slow_cold (8, 10 and 37 in the
-       first cut, with the clock running over the ramp)
+     - offset_untrimmed not measured in samples 11 and 33 at slow_cold before the rerun (8, 10
+       and 37 in the first cut, with the clock running over the ramp)
      - high
      - not removed: a long Newton step through a resolving latch diverges (the kit's PSP 103 has
        no voltage limiting) and ngspice retries from the diverged iterate; a fix belongs to
        ngspice or the kit's model. Kept reltol 1e-4 with trtol 1 over the supply ramp; trtol 3
        after it (offset, trim) or throughout (mean, startup); the offset and trim benches hold
-       the clock low over the ramp, as a power-on sequence does
+       the clock low over the ramp, as a power-on sequence does, and rerun a transient that
+       stops before 3 us once from 0 s at trtol 0.3 (they print ramp_reruns)
      - attempts (circuit, step control, a limited model build, tolerance schedules, maximum
        steps) recorded in notes/sim-timestep-whole-loop.md; with the clock held low samples
-       8, 10 and 37 ran through and samples 11 and 33 stopped (sim); the comparator record's
+       8, 10 and 37 ran through and samples 11 and 33 stopped (sim); with the rerun all 40
+       samples gave figures, 11 and 33 through the rerun (CI, ae900c7); the comparator record's
        bench at a 1 ns maximum step: 1 of 40 stopped, against 9 of 40 at 20 ns (make cmp-offset)
-     - open (signoff/pending)
+     - offset rows met in all 40 samples; the stop itself open (whole_loop_exit_test and
+       ci_time_budget in signoff/pending)
    * - N2
      - a long-channel delay stage driven by a fast edge kicks its output past the rails
      - the first plain-gate clkgen's slow nodes swung from -0.45 V to 1.69 V at tt
@@ -253,6 +273,7 @@ The table lists each finding once, in the order of the reviews.
      - low
      - none in the logic: the row's 1.5 mV holds; a count accumulated twice over the same
        windows would cut the error (Python copy of the ideal loop, scratch), not built
-     - make offset-sweep: worst 0.978 mV over the 38 samples' weights in 0.1 mV steps
-       (doc/runs/offset_sweep_slow_cold.txt; notes/calibration-count-error.md)
-     - met at the row; the plan's bound is not a bound
+     - make offset-sweep STEP=0.01 over the 40 samples' weights (CI run e44a20c): worst
+       1.0046 mV, sample 37 at +0.22 mV (doc/runs/offset_sweep_slow_cold.txt;
+       notes/calibration-count-error.md); 0.978 mV over 38 samples in 0.1 mV steps before
+     - met at the row; the plan's 1.0 mV missed in 1 of 40 samples (signoff/pending)

@@ -14,8 +14,8 @@ on transistors by the sign-off tool; a real-number model of the loop (model/mind
 whose parameters come from transistor block benches at the same corner; the start-up logic
 with its bench on the model, its reset test and its OpenROAD flow; the SNDR measurement
 (python/mindal/sndr.py). What is not met stands in signoff/pending: the CI time budget and the
-whole-loop exit test, 2 of the 40 offset samples, which stop in ngspice, and the planted trim
-fault's bench time.
+whole-loop exit test, both held by an ngspice stop at looser tolerances, and the plan's 1.0 mV
+calibration residual, missed by 4.6 uV in one sample of the model's 10 uV offset sweep.
 
 ## Block diagram
 
@@ -39,14 +39,14 @@ ip/mindal.spice.
 
 ## Results
 
-"CI" is the clean-clone run of `bash .ci/run` at commit 5f1fa56 (8 cores, empty HOME, a fresh temporary folder; exit 0):
-signoff/mindal.toml ended SIGNOFF OPEN (only the two offset rows, on the pending list, were
-open) and signoff/ota1.toml SIGNOFF PASS. "sim" is a recorded `signoff sim` run, "make X" a
-recorded target outside CI. Sources: "transistors" are schematics with ota1 from its extracted
-layout in every modulator bench (signoff labels these rows "met on the schematic"); "model" is
-the loop model with its parameters from transistor block benches at the same corner (noise
-estimated from .noise). All four planted faults were caught: bias_diode_width (the model's
-settling row), calibration_sign_reversed (calbench), trim_sign_reversed (trim range) and the
+"CI" is the clean-clone run of `bash .ci/run` at commit ae900c7 (8 cores, empty HOME, a fresh
+temporary folder; exit 0): signoff/mindal.toml ended SIGNOFF PASS and signoff/ota1.toml SIGNOFF
+PASS. "sim" is a recorded `signoff sim` run, "make X" a recorded target outside CI. Sources:
+"transistors" are schematics with ota1 from its extracted layout in every modulator bench
+(signoff labels these rows "met on the schematic"); "model" is the loop model with its
+parameters from transistor block benches at the same corner (noise estimated from .noise). All
+four planted faults were caught: bias_diode_width (the model's settling row),
+calibration_sign_reversed (calbench), trim_sign_reversed (the trim DAC bench's sign row) and the
 layout fault ota1_cross_gates_swapped (LVS).
 
 | row (specification or own) | limit | tt | slow_cold | fast_hot | source |
@@ -56,9 +56,10 @@ layout fault ota1_cross_gates_swapped (LVS).
 | ota1 CM loop phase margin | >= 45 deg | 131.2 | 131.3 | 131.6 | CI, ota1_loop, extracted |
 | ota2 phase margin (comparator load) | >= 60 deg | 76.2 | 82.4 | 71.3 | CI, ota2_loop, schematic |
 | ota2 CM loop phase margin | >= 45 deg | 133.1 | 133.4 | 129.5 | CI, ota2_loop, schematic |
-| untrimmed offset, 40 samples | <= 12 mV | | 4.09 worst of 38; samples 11, 33 stopped | | CI, offset, transistors |
-| calibrated offset, 40 samples | <= 1.5 mV | | 0.88 worst of 38; samples 11, 33 stopped | | CI, offset, transistor offset and weights, search on the model |
+| untrimmed offset, 40 samples | <= 12 mV | | 4.09 worst of 40 | | CI, offset, transistors |
+| calibrated offset, 40 samples | <= 1.5 mV | | 0.88 worst of 40 | | CI, offset, transistor offset and weights, search on the model |
 | trim range | >= 15 mV | 16.42 | 16.34 | 16.62 | CI, trim, transistors |
+| trim DAC alone, codes +-15 of the wrong sign (own) | 0 | 0 | 0 | 0 | CI, trimdac, schematic (range 15.86 / 15.94 / 16.31 mV) |
 | bitstream mean error, half-scale DC | <= 2 %FS | 0 | 0 | 0.78 | CI, mean, transistors |
 | model against transistors, same mean | <= 2 %FS | 0 | 0.78 | 0 | CI, mean, transistors and model |
 | power, supply and references | <= 90 uW at tt | 24.2 | | | CI, mean, transistors |
@@ -76,10 +77,13 @@ layout fault ota1_cross_gates_swapped (LVS).
 
 Recorded outside CI: the first calibration count after the logic's power-on reset, from 0 V at
 tt, 32 ones of 64 on transistors and 32 on the model (make r1-count, doc/runs/r1_count_tt.txt);
-the start-up search on the model swept from -17 to +17 mV in 0.1 mV steps with the weights of
-the 38 samples of CI run 4dd2e87 (the same circuit and figures), worst residual 0.978 mV, no saturation
-error (make offset-sweep, doc/runs/offset_sweep_slow_cold.txt; the 10 uV steps of design review
-R3 were not run). The comparator's input-referred offset at slow_cold: 6.2 mV sigma over 39 of
+the start-up search on the model swept from -17 to +17 mV in 10 uV steps (design review R3)
+with the weights of the 40 samples of CI run e44a20c (the same circuit and figures as
+ae900c7): worst residual 1.0046 mV (sample 37, whose TRIM0 weighs 1.2246 mV, at +0.22 mV,
+where the search ends on code -1; at +0.21 and +0.23 mV on code 0), next worst 0.9872 mV, no
+saturation error (make offset-sweep STEP=0.01, doc/runs/offset_sweep_slow_cold.txt). The
+plan's 1.0 mV is missed by 4.6 uV in that sample and stands in signoff/pending; the row's
+1.5 mV is met. The comparator's input-referred offset at slow_cold: 6.2 mV sigma over 39 of
 40 samples (make cmp-offset, doc/runs/cmp_offset_slow_cold_40.txt). The datasheet
 (doc/datasheet.rst) gives every row with its figure at each corner and the main curves.
 
@@ -106,17 +110,17 @@ R3 were not run). The comparator's input-referred offset at slow_cold: 6.2 mV si
 
 `bash .ci/run` installs what is missing, calls `make test`, and prints signoff/pending, each
 simulation run's time with their total, and the CPU seconds of the whole of make test. In the
-CI run above make test took 3,005 s of wall time on 8 cores; its 171 simulation runs took
-13,776 s (CPU of make test 13,803 s) against the plan's 7,200 s. The mean bench took 1,890 to
-1,968 s a corner against the 1,200 s cap of one run; the 40 offset runs 5,189 s; startup 223
-to 236 s; trim 126 to 153 s and the trim fault's reruns 153 to 166 s; the model bench 26 to
-31 s; the flow 143 s; calbench 87 s. The runs of commits 031ce11 and 7be15ca, with the same
-figures, took 12,087 s and 11,157 s: the time of a run moves with the machine's load. On a
-2-core machine 12,087 to 13,776 s would take 100 to 115 minutes of the 120. The CI time
-budget is not met and stands in signoff/pending, with the whole-loop exit test: the whole loop
-stops in ngspice at looser tolerances (notes/sim-timestep-whole-loop.md). The commit after
-5f1fa56 changes only documents, the pending list's figures and configuration comments; it was
-not rerun in CI.
+CI run above make test took 2,194 s of wall time on 8 cores; its 172 simulation runs took
+10,906 s (CPU of make test 10,898 s) against the plan's 7,200 s. The mean bench took 1,525 to
+1,570 s a corner against the 1,200 s cap of one run; the 40 offset runs 4,332 s (102 to 124 s
+each, eight at a time); startup 179 to 198 s; trim 100 to 101 s; the trim DAC bench 3 to 5 s,
+and the trim fault's reruns of it 3 s a corner; the model bench 21 to 23 s; the flow 128 s;
+calbench 50 s. The runs of commits e44a20c, 5f1fa56 and 031ce11 took 12,778, 13,776 and
+12,087 s: the time of a run moves with the machine's load. On a 2-core machine 10,906 s would
+take about 91 minutes of the 120. The CI time budget is not met and stands in
+signoff/pending, with the whole-loop exit test: the whole loop stops in ngspice at looser
+tolerances (notes/sim-timestep-whole-loop.md). The commit after ae900c7 changes only
+documents, records and the pending list's figures; it was not rerun in CI.
 
 Outside CI: `make latch` (latch margins over 40 samples at both extreme corners), `make -j4
 crossings` (doc/crossings.rst), `make cmp-offset`, `make r1-count` and `make offset-sweep`

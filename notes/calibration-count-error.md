@@ -21,9 +21,13 @@ Icarus). The row's 1.5 mV holds in every case run.
 ## ---- What stands ----
 
 The logic is kept as the plan states it (d = ones - 512, symmetric tie rule, rounding by one
-more count). The plan's 1.0 mV target of design review R3 is met by the 40 samples' weights:
-make offset-sweep over -17 to +17 mV in 0.1 mV steps with the weights of the 38 samples that
-ran in CI gave 0.978 mV worst (sample 30, at +7.1 mV), no saturation error
-(doc/runs/offset_sweep_slow_cold.txt). The 10 uV steps of R3 were not run (about 7 hours of
-Icarus). A count accumulated twice over the same windows cut the error to 0.003 of a count in
-the Python copy; it is not built.
+more count). make offset-sweep over -17 to +17 mV in 0.1 mV steps with the weights of the 38
+samples that ran in an earlier CI run gave 0.978 mV worst. In 10 uV steps (make offset-sweep
+STEP=0.01 JOBS=5, the weights of all 40 samples of the clean-clone CI run of e44a20c, about
+600 s of Icarus a sample) the worst is 1.0046 mV: sample 37 (TRIM0 weight 1.2246 mV) at
++0.22 mV ends on code -1, while +0.21 and +0.23 mV end on code 0; the next worst sample gives
+0.9872 mV; no saturation error (doc/runs/offset_sweep_slow_cold.txt). So the plan's 1.0 mV
+(design review R3) is missed by 4.6 uV in one narrow window of one sample; it stands in
+signoff/pending. The row's 1.5 mV holds. A count accumulated twice over the same windows cut
+the error to 0.003 of a count in the Python copy; it is not built (the specification counts
+1024 cycles a bit).
