@@ -2,18 +2,6 @@ MINDAL offset bench: untrimmed offset and trim bit weights, one run
 * ------------------------------------------------------------------------------------------
 * offset.sp - untrimmed offset and trim bit weights from u1 drift
 * ------------------------------------------------------------------------------------------
-* ---- Timeline (start of a P1 = k + 0.25 us) ----
-*   0      supply ramps from 0 V (uic), RST high: power-on reset; clock low until 1.25 us
-*   10.25  RST released (a release at 6.25 left the summing nodes 9 mV high and moved the
-*          offset by up to 5 mV: notes/offset-power-on-reset.md)
-*   12.5   u1 sampled (middle of a P1), code 0 drifts for 4 cycles
-*   16.25  code +1, 18.25 code -2, 20.25 code +4, 22.25 code -8, 2 cycles each, no RST
-*   24.5   last u1 sample
-* ---- Figures ----
-*   u1 = v(o1n) - v(o1p) drifts b1 * (vos + corr(c)) per cycle (b1 = 1/4); y alternates, so
-*   the DAC charge cancels over each even count of cycles.
-*   offset_mv  = du1(code 0) / (4 b1);  w<k>_mv = (du1(code) / (2 b1) - offset_mv) / code
-*   vx_cm_v    = summing-node common mode at the middle of the first P2 after release (R1)
 .include supply_ramp.inc
 .include refs.inc
 .include openloop.inc
@@ -24,6 +12,13 @@ MINDAL offset bench: untrimmed offset and trim bit weights, one run
 RINP vcm inp 1k
 RINN vcm inn 1k
 
+* ---- Timeline (start of a P1 = k + 0.25 us) ----
+*   0      supply ramps from 0 V (uic), RST high: power-on reset; clock low until 1.25 us
+*   10.25  RST released (a release at 6.25 left the summing nodes 9 mV high and moved the
+*          offset by up to 5 mV: notes/offset-power-on-reset.md)
+*   12.5   u1 sampled (middle of a P1), code 0 drifts for 4 cycles
+*   16.25  code +1, 18.25 code -2, 20.25 code +4, 22.25 code -8, 2 cycles each, no RST
+*   24.5   last u1 sample
 * ---- Controls from the start-up logic's drivers: 1 kOhm, 1 ns edges ----
 VRST rst_s 0 pwl(0 {vdd} 10.25u {vdd} 10.251u 0)
 RRST rst_s rst   1k
@@ -77,6 +72,11 @@ if tlast < 24.6u*0.999
   echo "the transient stopped at $&tlast s: no figures"
   quit 1
 end
+* ---- Figures ----
+*   u1 = v(o1n) - v(o1p) drifts b1 * (vos + corr(c)) per cycle (b1 = 1/4); y alternates, so
+*   the DAC charge cancels over each even count of cycles.
+*   offset_mv  = du1(code 0) / (4 b1);  w<k>_mv = (du1(code) / (2 b1) - offset_mv) / code
+*   vx_cm_v    = summing-node common mode at the middle of the first P2 after release (R1)
 let u1 = v(o1n) - v(o1p)
 meas tran u1s0 find u1 at=12.5u
 meas tran u1s1 find u1 at=16.5u

@@ -2,17 +2,6 @@ MINDAL trim bench: full-scale trim correction of both signs
 * ------------------------------------------------------------------------------------------
 * trim.sp - trim range and polarity from u1 drift
 * ------------------------------------------------------------------------------------------
-* ---- Timeline (start of a P1 = k + 0.25 us) ----
-*   0      supply ramps from 0 V (uic), RST high: power-on reset; clock low until 1.25 us
-*   10.25  RST released (notes/offset-power-on-reset.md)
-*   12.5   u1 sampled; code 0 for 4 cycles, 16.25 code +15, 20.25 code -15, no RST
-*   24.5   last u1 sample
-* ---- Figures ----
-*   u1 = v(o1n) - v(o1p) drifts b1 * (vos + corr(c)) per cycle (b1 = 1/4; y alternates).
-*   corr(c)  = du1(c)/(4 b1) - du1(0)/(4 b1): the port table promises the sign of c
-*   range_mv = min(corr(+15), -corr(-15)), negative when the polarity is reversed
-*   lsb_mv   = (corr(+15) - corr(-15)) / 30;  sign_errors: codes whose corr has the wrong sign
-*   The single bits' weights come from the offset bench (codes +1, -2, +4, -8).
 .include supply_ramp.inc
 .include refs.inc
 .include openloop.inc
@@ -23,6 +12,11 @@ MINDAL trim bench: full-scale trim correction of both signs
 RINP vcm inp 1k
 RINN vcm inn 1k
 
+* ---- Timeline (start of a P1 = k + 0.25 us) ----
+*   0      supply ramps from 0 V (uic), RST high: power-on reset; clock low until 1.25 us
+*   10.25  RST released (notes/offset-power-on-reset.md)
+*   12.5   u1 sampled; code 0 for 4 cycles, 16.25 code +15, 20.25 code -15, no RST
+*   24.5   last u1 sample
 * ---- Controls from the start-up logic's drivers: 1 kOhm, 1 ns edges ----
 VRST rst_s 0 pwl(0 {vdd} 10.25u {vdd} 10.251u 0)
 RRST rst_s rst   1k
@@ -72,6 +66,12 @@ if tlast < 24.6u*0.999
   echo "the transient stopped at $&tlast s: no figures"
   quit 1
 end
+* ---- Figures ----
+*   u1 = v(o1n) - v(o1p) drifts b1 * (vos + corr(c)) per cycle (b1 = 1/4; y alternates).
+*   corr(c)  = du1(c)/(4 b1) - du1(0)/(4 b1): the port table promises the sign of c
+*   range_mv = min(corr(+15), -corr(-15)), negative when the polarity is reversed
+*   lsb_mv   = (corr(+15) - corr(-15)) / 30;  sign_errors: codes whose corr has the wrong sign
+*   The single bits' weights come from the offset bench (codes +1, -2, +4, -8).
 let u1 = v(o1n) - v(o1p)
 meas tran u1s0 find u1 at=12.5u
 meas tran u1s1 find u1 at=16.5u

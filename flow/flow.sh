@@ -2,9 +2,6 @@
 # ------------------------------------------------------------------------------------------
 # flow.sh - calibration logic through the kit's OpenROAD flow
 # ------------------------------------------------------------------------------------------
-# Run from the project's root. Work and results under build/flow/. Prints 'violations',
-# 'setup_slack_ns' and 'hold_slack_ns'; exits non-zero when a step fails or a figure is
-# missing.
 set -euo pipefail
 
 root=$(pwd)
@@ -30,7 +27,7 @@ rep=$work/reports/ihp-sg13g2/calibration/base
 [ -f "$res/6_final.odb" ] || { echo "flow: no 6_final.odb" >&2; exit 1; }
 
 # ---- Sign-off figures: routing DRC, antennas, then each corner with its Liberty alone ----
-sta_step() {   # sta_step STEP: one openroad session of flow/signoff.tcl
+sta_step() {   # sta_step STEP: flow/signoff.tcl at STEP (antenna, slow, fast)
     FLOW_STEP=$1 FLOW_RESULTS=$res MINDAL_ROOT=$root \
         openroad -no_init -no_splash -threads 1 -exit "$root/flow/signoff.tcl" \
         > "$work/signoff_$1.log" 2>&1 || {
@@ -58,6 +55,7 @@ sf=$(num "$work/signoff_fast.log" setup_slack_fast)
 hs=$(num "$work/signoff_slow.log" hold_slack_slow)
 hf=$(num "$work/signoff_fast.log" hold_slack_fast)
 
+# ---- Figures ----
 echo "violations = $(( (drt > rpt ? drt : rpt) + ant ))"
 awk -v a="$ss" -v b="$sf" 'BEGIN { printf "setup_slack_ns = %.4f\n", (a < b ? a : b) }'
 awk -v a="$hs" -v b="$hf" 'BEGIN { printf "hold_slack_ns = %.4f\n", (a < b ? a : b) }'
