@@ -2,12 +2,6 @@ MINDAL count bench: ones over the first 64 decisions after the start-up logic's 
 * ------------------------------------------------------------------------------------------
 * count64.sp - first calibration count from a dead circuit (design review R1, S3)
 * ------------------------------------------------------------------------------------------
-* ---- Timeline (start of a P1 = k + 0.25 us) ----
-*   0      supply ramps from 0 V (uic); RST and CAL high, TRIM = 0: the logic's power-on state
-*   25.25  RST released (rtl/calibration.sv: 2 synchroniser cycles, then 24 of N_PWRUP)
-*   26.0   decision 0 read (middle of P2); decisions 0 to 63 counted, the last at 89.0 us
-* ---- Figures ----
-*   ones_tr  ones of DOUT in the 64 decisions (the model side: python/mindal/countbench.py)
 .include supply_ramp.inc
 .include refs.inc
 .include clock.inc
@@ -19,6 +13,10 @@ RINP inp_s inp 1k
 VINN inn_s 0 {vcm}
 RINN inn_s inn 1k
 
+* ---- Timeline (start of a P1 = k + 0.25 us) ----
+*   0      supply ramps from 0 V (uic); RST and CAL high, TRIM = 0: the logic's power-on state
+*   25.25  RST released (rtl/calibration.sv: 2 synchroniser cycles, then 24 of N_PWRUP)
+*   26.0   decision 0 read (middle of P2); decisions 0 to 63 counted, the last at 89.0 us
 * ---- Controls from the start-up logic's drivers: 1 kOhm ----
 VRST rst_s 0 pwl(0 {vdd} 25.25u {vdd} 25.251u 0)
 RRST rst_s rst   1k
@@ -42,6 +40,8 @@ if tlast < 89.3u*0.999
   echo "the transient stopped at $&tlast s: no figures"
   quit 1
 end
+* ---- Figures ----
+*   ones_tr  ones of DOUT in the 64 decisions (the model side: python/mindal/countbench.py)
 meas tran vddv find v(vdd_src) at=2u
 let ones_tr = 0
 let n = 0

@@ -173,7 +173,7 @@ Mismatch rows take 40 fixed-seed samples at slow_cold.
 
 The table gives every row of the specification and the project's own rows with the figure at
 each corner (for mismatch rows the worst of the samples), from the clean-clone CI run of commit
-ae900c7 (`signoff run signoff/mindal.toml`; ota1 extracted, the other blocks schematic). The
+3780c58 (`signoff run signoff/mindal.toml`; ota1 extracted, the other blocks schematic). The
 row's text says whether its figure comes from transistors or from the model. Where a row was not
 measured, the reason stands in section 10.
 
@@ -213,7 +213,7 @@ RST high holds both summing nodes of each integrator at VCMI and shorts its outp
 so each Cint keeps its common-mode charge (VCM - VCMI) and loses its difference.
 
 Within each 1 us cycle, measured on the schematic by the clkgen bench (rows clkgen_* of
-section 5): P1 and P2 never overlap (6.6 to 7.3 ns at the three corners, CI run of ae900c7;
+section 5): P1 and P2 never overlap (6.6 to 7.3 ns at the three corners, CI run of 3780c58;
 4.45 ns at ff, 1.32 V, -40 C, the crossings record doc/crossings.rst); P1D and P2D open about 5 ns after P1 and P2 (bottom-plate sampling);
 the comparator strobes u2 when P1D falls, and DOUT settles before P2D rises. The first
 integrator settles its step within the 420 ns left of a half period (row ota1_settling, from
@@ -236,7 +236,7 @@ rtl/calibration.sv runs once after its power-on reset, clocked by CLK:
 5. CAL = 0 and RST high for 2 cycles, then RST = 0 and DONE = 1; TRIM is held.
 
 The trim DAC alone, on ideal virtual grounds with ideal phases (trimdac bench, schematic, CI
-run of ae900c7), corrects +15.86 / +15.94 / +16.31 mV at code +15 and -16.28 / -16.11 /
+run of 3780c58), corrects +15.86 / +15.94 / +16.31 mV at code +15 and -16.28 / -16.11 /
 -16.53 mV at code -15 at tt / slow_cold / fast_hot, as an input over Cs1; in the modulator
 (trim bench) the range is 16.42 / 16.34 / 16.62 mV. Over the 40 mismatch samples at slow_cold
 each bit's correction over its weight is 1.112 to 1.225 mV (TRIM0), 1.084 to 1.185 mV (TRIM1),
@@ -250,7 +250,7 @@ the logic on the model (calbench, scratch runs).
 =================
 
 The curves are drawn by python/mindal/plots.py from the folders of the CI run of commit
-ae900c7 (section 5).
+3780c58 (section 5).
 
 .. figure:: spectrum_model_tt.png
 
@@ -288,8 +288,8 @@ are not drawn.
 What the run of section 5 did not meet or did not measure is listed below; signoff/pending
 holds the same list for CI.
 
-- CI time: 10,906 CPU seconds against the plan's 7,200 (CI, ae900c7), and the mean bench 1,525
-  to 1,570 s a corner against the 1,200 s cap of one run; the whole-loop exit test (reltol 1e-3,
+- CI time: 9,630 CPU seconds against the plan's 7,200 (CI, 3780c58), and the mean bench 1,328
+  to 1,358 s a corner against the 1,200 s cap of one run; the whole-loop exit test (reltol 1e-3,
   at most 3 s per simulated microsecond) is not met: ngspice stops with "timestep too small" at
   looser tolerances, where a long Newton step through a resolving latch diverges (the kit's PSP
   103 has no voltage limiting) and ngspice retries from the diverged iterate.

@@ -58,7 +58,7 @@ The table lists each finding once, in the order of the reviews.
      - high
      - differential RST: summing nodes to VCMI, outputs shorted, released at a P1 start
      - offset bench prints vx_cm_v at the first P2 after release: vx_cm_v 0.3028 to 0.3036 V in
-       the 40 samples at slow_cold (CI, ae900c7); startup from 0 V: every common mode within 20
+       the 40 samples at slow_cold (CI, 3780c58); startup from 0 V: every common mode within 20
        mV by 12.2 / 1.2 / 16.2 us at tt / slow_cold / fast_hot (CI); first count after the
        logic's power-on reset, from 0 V at tt: 32 ones of 64 on transistors and 32 on the model
        (make r1-count, doc/runs/r1_count_tt.txt)
@@ -71,7 +71,7 @@ The table lists each finding once, in the order of the reviews.
      - trim bench (codes 0, +15, -15): range_mv 16.42 / 16.34 / 16.62, lsb_mv 1.102 / 1.093 /
        1.110 at tt / slow_cold / fast_hot, sign_errors 0 (CI); 16.37 to 16.57 mV at the five
        crossings; offset bench bit weights (codes +1, -2, +4, -8, 40 samples at slow_cold): w1
-       1.112 to 1.225, w2 1.084 to 1.185, w4 1.101 to 1.143, w8 1.081 to 1.100 mV (CI, ae900c7,
+       1.112 to 1.225, w2 1.084 to 1.185, w4 1.101 to 1.143, w8 1.081 to 1.100 mV (CI, 3780c58,
        40 samples); trimdac bench (the DAC alone on ideal virtual grounds): range 15.86 / 15.94
        / 16.31 mV, sign_errors 0 (CI)
      - met on the schematic
@@ -88,7 +88,7 @@ The table lists each finding once, in the order of the reviews.
        residual with the unequal weights 1.000 mV (scratch 100 uV sweep of calbench): the
        count errs by up to 0.74 of a count, not the 0.5 of the plan's budget (N5); make
        offset-sweep STEP=0.01 with the weights of the 40 samples of CI run e44a20c (the same
-       circuit and figures as ae900c7), -17 to +17 mV in 10 uV steps: worst residual
+       circuit and figures as 3780c58), -17 to +17 mV in 10 uV steps: worst residual
        1.0046 mV (sample 37, whose TRIM0 weighs 1.2246 mV, at +0.22 mV: the search ends on
        code -1, at +0.21 and +0.23 mV on code 0), next worst 0.9872 mV; no saturation error;
        the plan's 1.0 mV missed by 4.6 uV in that one sample (N5)
@@ -153,20 +153,20 @@ The table lists each finding once, in the order of the reviews.
      - medium
      - per-run times printed by .ci/run; the budget of section Budgets (CI time) of the plan
      - .ci/run prints each simulation run's time, their total and the CPU seconds of make test;
-       the last clean-clone run (ae900c7, 8 cores): 172 runs, 10,906 s; CPU of make test 10,898
-       s; mean 1,525 to 1,570 s a corner, offset 4,332 s for 40 samples (102 to 124 s each),
-       startup 179 to 198 s, trim 100 to 101 s, trimdac 3 to 5 s, model 21 to 23 s, flow 128 s,
-       calbench 50 s (the runs of e44a20c, 5f1fa56, 031ce11 and 7be15ca: 12,778, 13,776, 12,087
-       and 11,157 s)
-     - open: 10,906 CPU seconds against 7,200 (signoff/pending)
+       the last clean-clone run (3780c58, 8 cores): 172 runs, 9,630 s; CPU of make test 9,654 s;
+       mean 1,328 to 1,358 s a corner, offset 3,912 s for 40 samples (94 to 111 s each), startup
+       166 to 170 s, trim 93 to 94 s, trimdac 3 s, model 20 to 21 s, flow 115 s, calbench 42 s
+       (the runs of ae900c7 with the same figures: 10,906 s; of e44a20c, 5f1fa56, 031ce11 and
+       7be15ca: 12,778, 13,776, 12,087 and 11,157 s)
+     - open: 9,630 CPU seconds against 7,200 (signoff/pending)
    * - C1
      - trim polarity: the plan's taps give the opposite sign to the port table
      - the calibration keeps every bit and ends near 21.5 mV for a +5 mV offset
      - high
      - X1P-side branches take the higher tap VH on P1D for TRIM4 = 0
      - trim bench prints sign_errors and a signed range_mv; the trimdac bench (the DAC alone,
-       3 to 5 s a corner) prints sign_errors for own row trimdac_sign; planted fault
-       trim_sign_reversed must fail trimdac_sign: caught (CI, ae900c7; 3 s a corner,
+       3 s a corner) prints sign_errors for own row trimdac_sign; planted fault
+       trim_sign_reversed must fail trimdac_sign: caught (CI, 3780c58; 3 s a corner,
        against 102 to 122 s when it reran the trim bench in CI run e44a20c)
      - met
    * - C2
@@ -183,8 +183,8 @@ The table lists each finding once, in the order of the reviews.
      - one offset run per sample: power-on, code 0 drift for 4 cycles, then codes +1, -2, +4,
        -8 for 2 cycles each without RST (24.6 us; the plan's 31 us, and the first cut's
        36.6 us with 8 and 4 cycles, cut down); trtol 3 after the supply ramp
-     - 40 runs, 4,332 s in all (102 to 124 s each) with the search on the model, against 40 x
-       260 s at 36.6 us and trtol 1 and the plan's 2,600 s (CI, ae900c7, 8 cores, eight runs at
+     - 40 runs, 3,912 s in all (94 to 111 s each) with the search on the model, against 40 x
+       260 s at 36.6 us and trtol 1 and the plan's 2,600 s (CI, 3780c58, 8 cores, eight runs at
        a time); about 90 s a run with one run alone (a scratch run); the model's search takes
        under a second a sample; offsets within 17 uV of the 36.6 us bench in five samples; a
        6.25 us power-on reset moved the offset by up to 5 mV (notes/offset-power-on-reset.md)
@@ -199,7 +199,7 @@ The table lists each finding once, in the order of the reviews.
      - exit test not met: at reltol 1e-3 the whole loop stops at every setting tried (trtol 7
        or 1, maximum step 1 ns); at reltol 1e-4 trtol 7 it stops at the strobe; trtol 3 ran the
        308 us mean bench through at the three corners in 1,921 to 1,989 s on a loaded machine
-       (sim) and 1,525 to 1,570 s in CI (ae900c7, with the model's part of about 20 s), above
+       (sim) and 1,328 to 1,358 s in CI (3780c58, with the model's part of about 20 s), above
        the 1,200 s cap (notes/sim-timestep-whole-loop.md, attempts recorded there)
      - open (signoff/pending)
    * - S3
@@ -208,7 +208,7 @@ The table lists each finding once, in the order of the reviews.
      - high
      - the logic holds RST for at least 20 cycles after its own reset
      - calbench measures the cycles from the logic's reset release to its first count: 26
-       (CI, ae900c7: failures 0); the first count from 0 V matched the model's (R1)
+       (CI, 3780c58: failures 0); the first count from 0 V matched the model's (R1)
      - met
    * - S4
      - the benches' fixed-delay y lands inside P2D once clkgen is faster
@@ -233,7 +233,7 @@ The table lists each finding once, in the order of the reviews.
      - attempts (circuit, step control, a limited model build, tolerance schedules, maximum
        steps) recorded in notes/sim-timestep-whole-loop.md; with the clock held low samples
        8, 10 and 37 ran through and samples 11 and 33 stopped (sim); with the rerun all 40
-       samples gave figures, 11 and 33 through the rerun (CI, ae900c7); the comparator record's
+       samples gave figures, 11 and 33 through the rerun (CI, 3780c58); the comparator record's
        bench at a 1 ns maximum step: 1 of 40 stopped, against 9 of 40 at 20 ns (make cmp-offset)
      - offset rows met in all 40 samples; the stop itself open (whole_loop_exit_test and
        ci_time_budget in signoff/pending)

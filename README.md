@@ -39,7 +39,7 @@ ip/mindal.spice.
 
 ## Results
 
-"CI" is the clean-clone run of `bash .ci/run` at commit ae900c7 (8 cores, empty HOME, a fresh
+"CI" is the clean-clone run of `bash .ci/run` at commit 3780c58 (8 cores, empty HOME, a fresh
 temporary folder; exit 0): signoff/mindal.toml ended SIGNOFF PASS and signoff/ota1.toml SIGNOFF
 PASS. "sim" is a recorded `signoff sim` run, "make X" a recorded target outside CI. Sources:
 "transistors" are schematics with ota1 from its extracted layout in every modulator bench
@@ -79,7 +79,7 @@ Recorded outside CI: the first calibration count after the logic's power-on rese
 tt, 32 ones of 64 on transistors and 32 on the model (make r1-count, doc/runs/r1_count_tt.txt);
 the start-up search on the model swept from -17 to +17 mV in 10 uV steps (design review R3)
 with the weights of the 40 samples of CI run e44a20c (the same circuit and figures as
-ae900c7): worst residual 1.0046 mV (sample 37, whose TRIM0 weighs 1.2246 mV, at +0.22 mV,
+3780c58): worst residual 1.0046 mV (sample 37, whose TRIM0 weighs 1.2246 mV, at +0.22 mV,
 where the search ends on code -1; at +0.21 and +0.23 mV on code 0), next worst 0.9872 mV, no
 saturation error (make offset-sweep STEP=0.01, doc/runs/offset_sweep_slow_cold.txt). The
 plan's 1.0 mV is missed by 4.6 uV in that sample and stands in signoff/pending; the row's
@@ -109,18 +109,19 @@ plan's 1.0 mV is missed by 4.6 uV in that sample and stands in signoff/pending; 
                        # then signoff run on each configuration in signoff/
 
 `bash .ci/run` installs what is missing, calls `make test`, and prints signoff/pending, each
-simulation run's time with their total, and the CPU seconds of the whole of make test. In the
-CI run above make test took 2,194 s of wall time on 8 cores; its 172 simulation runs took
-10,906 s (CPU of make test 10,898 s) against the plan's 7,200 s. The mean bench took 1,525 to
-1,570 s a corner against the 1,200 s cap of one run; the 40 offset runs 4,332 s (102 to 124 s
-each, eight at a time); startup 179 to 198 s; trim 100 to 101 s; the trim DAC bench 3 to 5 s,
-and the trim fault's reruns of it 3 s a corner; the model bench 21 to 23 s; the flow 128 s;
-calbench 50 s. The runs of commits e44a20c, 5f1fa56 and 031ce11 took 12,778, 13,776 and
-12,087 s: the time of a run moves with the machine's load. On a 2-core machine 10,906 s would
-take about 91 minutes of the 120. The CI time budget is not met and stands in
-signoff/pending, with the whole-loop exit test: the whole loop stops in ngspice at looser
-tolerances (notes/sim-timestep-whole-loop.md). The commit after ae900c7 changes only
-documents, records and the pending list's figures; it was not rerun in CI.
+simulation run's time with their total, and the CPU seconds of the whole of make test. In the CI
+run above make test took 1,931 s of wall time on 8 cores; its 172 simulation runs took 9,630 s
+(CPU of make test 9,654 s) against the plan's 7,200 s. The mean bench took 1,328 to 1,358 s a
+corner against the 1,200 s cap of one run; the 40 offset runs 3,912 s (94 to 111 s each, eight
+at a time); startup 166 to 170 s; trim 93 to 94 s; the trim DAC bench 3 s, and the trim fault's
+reruns of it 3 s a corner; the model bench 20 to 21 s; the flow 115 s; calbench 42 s. The runs
+of commits ae900c7 (the same figures), e44a20c, 5f1fa56 and 031ce11 took 10,906, 12,778, 13,776
+and 12,087 s: the time of a run moves with the machine's load. On a 2-core machine 9,630 s would
+take about 80 minutes of the 120. The CI time budget is not met and stands in signoff/pending,
+with the whole-loop exit test: the whole loop stops in ngspice at looser tolerances
+(notes/sim-timestep-whole-loop.md). The commit after 3780c58 changes only documents, the
+comments of a record bench (bench/count64.sp) and the pending list's wording and figures; it was
+not rerun in CI.
 
 Outside CI: `make latch` (latch margins over 40 samples at both extreme corners), `make -j4
 crossings` (doc/crossings.rst), `make cmp-offset`, `make r1-count` and `make offset-sweep`

@@ -191,6 +191,6 @@ figures. Samples 11 and 33 then gave 1.9818 and -1.3878 mV, codes -2 and +1, res
 and 0.275 mV; sample 1, which needs no rerun, gave its figures to the last digit. This cures
 the stop of a sample, not the solver's divergence: a sample can still stop on its rerun.
 
-In the clean-clone CI runs of e44a20c and ae900c7 samples 11 and 33 were rerun
+In the clean-clone CI runs of e44a20c, ae900c7 and 3780c58 samples 11 and 33 were rerun
 (ramp_reruns = 1) and all 40 samples gave figures: untrimmed at most 4.09 mV, calibrated at
 most 0.88 mV; the other 38 needed no rerun.
