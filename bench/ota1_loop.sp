@@ -4,6 +4,8 @@
 * ---- Network (architecture, int1; one side, the other mirrored) ----
 * X1P: Cs1 2u to VREFP, 50 fF of trim caps to their taps, Cint1 8u to O1N.
 * O1P: Cs2 2u to VCMI (int2 samples u1 in P2), 0.2 pF PM load, 15 fF of wire.
+* chop1 between the network and ota1 (architecture, Modes): straight for every row but
+* pm_crossed_deg, which a second AC run takes with chop1 crossed.
 * Phases static: P2 = vdd, P1 = 0; the CMFB refreshes, so the CM loop runs through Cc_cm.
 * ---- Method ----
 * Copy 1: ota1 (operating point, gain, differential loop, latch margin, supply current).
@@ -15,10 +17,11 @@
 * equilibrium; voff (charge injection) from a short clocked transient of this deck.
 * Open above a few Hz (1 GOhm x 0.8 pF); the CTRL hold above about 5 kHz.
 * ---- Cells ----
-* bias: its own include (signoff/ota1.toml lists ota1 alone). ota1_core and cmfb for copy 2:
-* from ip/ota1.spice, whose ota1 signoff replaces by the listed (or extracted) cell.
+* bias and chop1: their own includes (signoff/ota1.toml lists ota1 alone). ota1_core and cmfb
+* for copy 2: from ip/ota1.spice, whose ota1 signoff replaces by the listed (or extracted) cell.
 .include sources.inc
 .include ../ip/bias.spice
+.include ../ip/chop1.spice
 .include ../ip/ota1.spice
 .param rhold = 1e12
 .param rfb = 1e9
@@ -31,6 +34,11 @@ VP2  p2  0 dc {vdd} pulse({vdd} 0 230n 2n 2n 536n 1u)
 VP2B p2b 0 dc 0     pulse(0 {vdd} 230n 2n 2n 536n 1u)
 VP1  p1  0 dc 0     pulse(0 {vdd} 250n 2n 2n 496n 1u)
 VP1B p1b 0 dc {vdd} pulse({vdd} 0 250n 2n 2n 496n 1u)
+* chop1's drives (clkgen's chop drive): static, straight; the crossed AC run alters them.
+VCS  cs  0 dc {vdd}
+VCSB csb 0 dc 0
+VCX  cx  0 dc 0
+VCXB cxb 0 dc {vdd}
 
 * int1's P2 network (bench subckt, used by both copies below): cap_cmim units of 0.1 pF,
 * each unit its own instance.
@@ -69,11 +77,14 @@ XWP o1p 0 cparasitic c=15f
 XWN o1n 0 cparasitic c=15f
 .ends net1
 
-* ---- Copy 1: ota1 in its network, on its own VDD source ----
+* ---- Copy 1: ota1 in its network through chop1, on its own VDD source ----
+* ota1's gates g1p/g1n and outputs oap/oan; chop1 (its bodies on vdda) joins them to x1p/x1n
+* and to o1pa/o1na.
 VIDD vdd vdda dc 0
-XOTA1 x1p x1n o1pa o1na vcm vbp p1 p1b p2 p2b vdda 0 ota1
+XOTA1 g1p g1n oap oan vcm vbp p1 p1b p2 p2b vdda 0 ota1
+XCH1 x1p x1n g1p g1n oap oan o1pa o1na cs csb cx cxb vdda 0 chop1
 XNET x1p x1n o1p o1n vrefp vrefn vcmi net1
-* Differential break at the outputs: + on the network side (o1p), - on the OTA side (o1pa).
+* Differential break at the outputs: + on the network side (o1p), - on chop1's side (o1pa).
 VBRP o1p o1pa dc 0 ac 0
 VBRN o1n o1na dc 0 ac 0
 IINP 0 o1p dc 0 ac 0
@@ -90,16 +101,17 @@ BLSN o1p fbn v = v(vcm) - v(vcmi) - v(vd)/2
 RFP fbp x1p {rfb}
 RFN fbn x1n {rfb}
 VOFF voff 0 dc 0
-BCTL ctlref 0 v = (v(o1pa) + v(o1na))/2 - v(vcm) + v(vbp) + v(voff)
+BCTL ctlref 0 v = (v(oap) + v(oan))/2 - v(vcm) + v(vbp) + v(voff)
 RHC ctlref xota1.ctrl {rctl}
 
 * ---- Copy 2: ota1_core and cmfb, CM loop broken at CTRL ----
 * + on the load-gate side (cg), - on the CMFB's sense node (cs). Same apparatus; the CTRL hold
 * on the CMFB side (the switched caps' average, in parallel with Cc_cm). Own supply, not counted.
-XCORE2 y1p y1n q1pa q1na cg vbp vdd 0 ota1_core
-XCMFB2 q1pa q1na cs vcm vbp p2 p2b p1 p1b vdd 0 cmfb
+XCORE2 h1p h1n qap qan cg vbp vdd 0 ota1_core
+XCMFB2 qap qan csn vcm vbp p2 p2b p1 p1b vdd 0 cmfb
+XCH2 y1p y1n h1p h1n qap qan q1pa q1na cs csb cx cxb vdd 0 chop1
 XNET2 y1p y1n q1pa q1na vrefp vrefn vcmi net1
-VBRC cg cs dc 0 ac 0
+VBRC cg csn dc 0 ac 0
 IINC 0 cg dc 0 ac 0
 RHP2 y1p vcmi {rhold}
 RHN2 y1n vcmi {rhold}
@@ -107,11 +119,23 @@ BLSP2 q1na fbp2 v = v(vcm) - v(vcmi)
 BLSN2 q1pa fbn2 v = v(vcm) - v(vcmi)
 RFP2 fbp2 y1p {rfb}
 RFN2 fbn2 y1n {rfb}
-BCTL2 ctlref2 0 v = (v(q1pa) + v(q1na))/2 - v(vcm) + v(vbp) + v(voff)
-RHC2 ctlref2 cs {rctl}
+BCTL2 ctlref2 0 v = (v(qap) + v(qan))/2 - v(vcm) + v(vbp) + v(voff)
+RHC2 ctlref2 csn {rctl}
+
+* ---- Copy 3: chop1 alone, straight, 1 mV across each conducting pair ----
+* Input side at the loop's summing-node voltage (set from the operating point), output side
+* swept over the loop's 0.45..0.75 V. Own supply, not counted.
+VRI ri 0 dc 0.3
+VRO ro 0 dc 0.6
+VR1P r1p ri dc 1m
+VR1N r1n ri dc 1m
+VROP rop ro dc 1m
+VRON ron ro dc 1m
+XCH3 r1p r1n ri ri rop ron ro ro cs csb cx cxb vdd 0 chop1
 
 .save v(x1p) v(x1n) v(o1p) v(o1n) v(o1pa) v(o1na) v(xota1.ctrl) v(cg) v(vbp) v(vcm) v(vcmi) i(vidd)
-+ i(vbrp) i(vbrn) i(vbrc) v(xota1.xcore.da) v(xota1.xcore.db)
++ i(vbrp) i(vbrn) i(vbrc) v(xota1.xcore.da) v(xota1.xcore.db) v(oap) v(oan)
++ i(vr1p) i(vr1n) i(vrop) i(vron) v(cs)
 .tran 5n 12u
 
 .control
@@ -135,6 +159,47 @@ let vout_cm = (v(o1p) + v(o1n))/2
 let idd_ua = 1e6*i(vidd)
 let vctrl = v(xota1.ctrl)
 let vbpv = v(vbp)
+let vdrv = v(cs)
+setplot const
+let vdrv = {$pop}.vdrv
+setplot $pop
+* ---- 2a. chop1's on-resistances, straight: input at the loop's vx_cm, output 0.45..0.75 V ----
+alter vri dc = $&vx_cm
+dc vro 0.45 0.75 0.01
+let rs1p = -1m/i(vr1p)/1k
+let rs1n = -1m/i(vr1n)/1k
+let rsop = -1m/i(vrop)/1k
+let rson = -1m/i(vron)/1k
+* A failed measure leaves -1, and the figure then reads -1 (fails).
+let rinp = -1
+let rinn = -1
+let routp = -1
+let routn = -1
+meas dc rinp max rs1p from=0.45 to=0.75
+meas dc rinn max rs1n from=0.45 to=0.75
+meas dc routp max rsop from=0.45 to=0.75
+meas dc routn max rson from=0.45 to=0.75
+let ron_in = rinp
+if rinn gt ron_in
+  let ron_in = rinn
+end
+if rinn lt 0
+  let ron_in = -1
+end
+if rinp lt 0
+  let ron_in = -1
+end
+let ron_out = routp
+if routn gt ron_out
+  let ron_out = routn
+end
+if routn lt 0
+  let ron_out = -1
+end
+if routp lt 0
+  let ron_out = -1
+end
+set prn = $curplot
 * ---- 3. DC gain ----
 * vd sets vod = -vd over -0.3..0.3 V (the loop's range); at each point A = vod/vid at 10 Hz
 * (below the dominant pole, about 10 kHz); the worst kept.
@@ -188,6 +253,41 @@ set pdm = $curplot
 wrdata ota1_loop_gain.txt tdm_mag tdm_ph
 alter iinp acmag = 0
 alter iinn acmag = 0
+* ---- 4a. The same with chop1 crossed (a guard of the crossed wiring) ----
+alter vcs dc = 0
+alter vcsb dc = $&vdrv
+alter vcx dc = $&vdrv
+alter vcxb dc = 0
+alter vbrp acmag = 1
+alter vbrn acmag = -1
+ac dec 40 10 1g
+set pvx = $curplot
+let v1 = (v(o1p) - v(o1n))/2
+let i1 = (i(vbrp) - i(vbrn))/2
+alter vbrp acmag = 0
+alter vbrn acmag = 0
+alter iinp acmag = 1
+alter iinn acmag = -1
+ac dec 40 10 1g
+let v2 = (v(o1p) - v(o1n))/2
+let i2 = (i(vbrp) - i(vbrn))/2
+let tdx = -1/(1 - 1/(2*({$pvx}.i1*v2 - {$pvx}.v1*i2) + {$pvx}.v1 + i2))
+let tdx_mag = abs(tdx)
+let tdx_ph = 180/pi*cph(tdx)
+* A failed measure leaves -1 (checked below); the loop's sign from Re T at 10 Hz.
+let fcx = -1
+let phcx = 0
+meas ac fcx when tdx_mag=1 fall=1
+meas ac phcx find tdx_ph at=fcx
+let tdx_re = real(tdx)
+let lfx = tdx_re[0]
+set pdx = $curplot
+alter iinp acmag = 0
+alter iinn acmag = 0
+alter vcs dc = $&vdrv
+alter vcsb dc = 0
+alter vcx dc = 0
+alter vcxb dc = $&vdrv
 * ---- 5. CM loop gain through the CMFB's continuous part (Tian at CTRL, copy 2) ----
 alter vbrc acmag = 1
 ac dec 40 10 1g
@@ -232,6 +332,29 @@ setplot const
 let gain_db = 20*log10(gmin_lin)
 let gain0_db = 20*log10(gain0)
 let pm_deg = 180 + {$pdm}.phc
+* Crossed: the phase at crossover as a lag in (-360, 0], so that a loop of the wrong sign
+* (Re T < 0 at 10 Hz, phase near 180 deg there) reads a negative margin; -180 if a measure failed.
+let pm_crossed_deg = -180
+let ugf_crossed_mhz = -1
+let sign_crossed = 1
+let lfx = {$pdx}.lfx
+let fcx = {$pdx}.fcx
+let phw = {$pdx}.phcx
+if lfx lt 0
+  let sign_crossed = -1
+end
+if fcx gt 0
+  while phw gt 0
+    let phw = phw - 360
+  end
+  while phw le -360
+    let phw = phw + 360
+  end
+  let pm_crossed_deg = 180 + phw
+  let ugf_crossed_mhz = fcx/1e6
+end
+let ron_in_kohm = {$prn}.ron_in
+let ron_out_kohm = {$prn}.ron_out
 let ugf_mhz = {$pdm}.fc/1e6
 let beta = {$pdm}.betc
 let gbw_mhz = {$pdm}.fc/{$pdm}.betc/1e6
@@ -256,6 +379,9 @@ echo "gain_db = $&gain_db"
 echo "pm_deg = $&pm_deg"
 echo "gbw_mhz = $&gbw_mhz"
 echo "cm_pm_deg = $&cm_pm_deg"
+echo "pm_crossed_deg = $&pm_crossed_deg"
+echo "ron_in_kohm = $&ron_in_kohm"
+echo "ron_out_kohm = $&ron_out_kohm"
 echo "cm_sign = $&cm_sign"
 echo "vx_cm = $&vx_cm"
 echo "vout_cm = $&vout_cm"
@@ -271,5 +397,7 @@ echo "vout_cm_tran = $&vout_cm_tran"
 echo "voff_mv = $&voff_mv"
 echo "vctrl = $&vctrl"
 echo "vbp = $&vbp"
+echo "ugf_crossed_mhz = $&ugf_crossed_mhz"
+echo "sign_crossed = $&sign_crossed"
 .endc
 .end
