@@ -10,6 +10,7 @@
 * ---- Method ----
 * Copy 1: ota1 (operating point, gain, differential loop, latch margin, supply current).
 * Copy 2: ota1_core and cmfb wired as in ota1, so that the CM loop breaks at CTRL.
+* Copy 3: chop1 alone at the loop's levels (on-resistances, straight).
 * Tian's double injection: T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)).
 * ---- Operating-point apparatus (design review R5; no DC path in the static network) ----
 * Summing nodes: 1 TOhm to VCMI. Across each Cint: 1 GOhm from (VCM - VCMI) +- vd/2.
@@ -331,9 +332,18 @@ set plm = $curplot
 setplot const
 let gain_db = 20*log10(gmin_lin)
 let gain0_db = 20*log10(gain0)
-let pm_deg = 180 + {$pdm}.phc
-* Crossed: the phase at crossover as a lag in (-360, 0], so that a loop of the wrong sign
-* (Re T < 0 at 10 Hz, phase near 180 deg there) reads a negative margin; -180 if a measure failed.
+* Phase at crossover as a lag in (-360, 0] before adding 180 deg, so that a loop of the wrong
+* sign (Re T < 0 at 10 Hz, phase near 180 deg there) reads a negative margin
+* (notes/ota1-loop-crossed-sign.md); a right loop reads as before.
+let phs = {$pdm}.phc
+while phs gt 0
+  let phs = phs - 360
+end
+while phs le -360
+  let phs = phs + 360
+end
+let pm_deg = 180 + phs
+* Crossed: the same; -180 if a measure failed.
 let pm_crossed_deg = -180
 let ugf_crossed_mhz = -1
 let sign_crossed = 1

@@ -10,3 +10,7 @@ not exist; the tool counts that warning as a failed run.
 
 Fix: `let tre10k = {$pcm}.tcm_re10k` first, then `if tre10k < 0` (both loop benches). The 40
 samples then ran: latch margin 42.5 % least (ota2), 44.0 % (ota1) at slow_cold.
+
+Met again: the first ota1_loop with chop1 took the crossed run's figures with
+`if {$pdx}.lfx lt 0` and `if {$pdx}.fcx gt 0`, and the run gave no figure ("vector
+{ac18}.lfx is not available"). The same fix: `let lfx = {$pdx}.lfx` first.
