@@ -22,12 +22,14 @@ VRST rst_s 0 pwl(0 {vdd} 25.25u {vdd} 25.251u 0)
 RRST rst_s rst   1k
 VCAL cal_s 0 {vdd}
 RCAL cal_s cal   1k
+RCHP chop  0     1k   ; CHOP low: straight
 RT0  trim0 0     1k
 RT1  trim1 0     1k
 RT2  trim2 0     1k
 RT3  trim3 0     1k
 RT4  trim4 0     1k
-XDUT vdd 0 inp inn vrefp vrefn vcm vcmi ibias clk rst cal trim0 trim1 trim2 trim3 trim4 dout mindal
+XDUT vdd 0 inp inn vrefp vrefn vcm vcmi ibias clk rst cal chop trim0 trim1 trim2 trim3
++ trim4 dout mindal
 CDOUT dout 0 100f
 .save v(dout) v(vdd_src)
 .tran 20n 89.3u uic

@@ -42,7 +42,9 @@ RS2P s2p_s s2p 5k
 RS2N s2n_s s2n 5k
 
 * ---- ota1 in int1's P2 network ----
-XOTA1 x1p x1n o1p o1n vcm vbp pl vdd ph 0 vdd 0 ota1
+* chop1 straight (CHOP = 0), as in the modulator: its on-resistance in ota1's loop.
+XCH1 x1p x1n a1ip a1in a1op a1on o1p o1n vdd 0 0 vdd vdd 0 chop1
+XOTA1 a1ip a1in a1op a1on vcm vbp pl vdd ph 0 vdd 0 ota1
 XCS1P1 s1p x1p cap_cmim w=8.1u l=8.1u
 XCS1P2 s1p x1p cap_cmim w=8.1u l=8.1u
 XCS1N1 s1n x1n cap_cmim w=8.1u l=8.1u

@@ -25,12 +25,14 @@ RINN inn_s inn 1k
 VRST rst_s 0 pwl(0 0 2u {vdd} 3.25u {vdd} 3.251u 0)
 RRST rst_s rst 1k
 RCAL cal 0 1k
+RCHP chop 0 1k   ; CHOP low: straight, the specification's circuit
 RT0 trim0 0 1k
 RT1 trim1 0 1k
 RT2 trim2 0 1k
 RT3 trim3 0 1k
 RT4 trim4 0 1k
-XDUT vdd 0 inp inn vrefp vrefn vcm vcmi ibias clk rst cal trim0 trim1 trim2 trim3 trim4 dout mindal
+XDUT vdd 0 inp inn vrefp vrefn vcm vcmi ibias clk rst cal chop trim0 trim1 trim2 trim3
++ trim4 dout mindal
 CDOUT dout 0 100f
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.o1p) v(xdut.o1n) v(xdut.x2p) v(xdut.x2n) v(xdut.o2p) v(xdut.o2n)
 .tran 20n 40.2u uic

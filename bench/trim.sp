@@ -22,6 +22,7 @@ VRST rst_s 0 pwl(0 {vdd} 10.25u {vdd} 10.251u 0)
 RRST rst_s rst   1k
 VCAL cal_s 0 {vdd}
 RCAL cal_s cal   1k
+RCHP chop  0     1k   ; CHOP low: straight
 *          magnitude 15 from 16.25; sign from 20.25
 VTM  tm_s 0 pwl(0 0 16.25u 0 16.251u {vdd})
 VT4  t4_s 0 pwl(0 0 20.25u 0 20.251u {vdd})

@@ -18,7 +18,8 @@ SOURCES = [ROOT / "rtl" / "calibration.sv", ROOT / "model" / "mindal_model.sv",
 
 # ---- Figures ----
 DRIFT_FIGURES = ("offset_mv", "offset_abs_mv", "w1_mv", "w2_mv", "w4_mv", "w8_mv", "vx_cm_v",
-                 "u1_start_mv", "ramp_reruns")
+                 "u1_start_mv", "ramp_reruns", "offset_chop_mv", "offset_chop_abs_mv",
+                 "swap_u1_mv", "swap_x_mv", "cp_factor", "swap_ratio", "swap_dev")
 CAL_FIGURES   = ("code", "residual_mv", "residual_abs_mv")
 
 
@@ -33,7 +34,7 @@ def run_tool(cmd: list, workdir: Path, log: Path) -> str:
 
 
 def run(header: Path, netlist: Path, workdir: Path) -> None:
-    # ---- 1. Transistors: drift of u1 at code 0, then codes +1, -2, +4, -8 ----
+    # ---- 1. Transistors: drift of u1 at code 0, codes +1, -2, +4, -8, then chopped ----
     log   = modelparams.run_deck(DECK, header, netlist, workdir, "offset")
     drift = modelparams.read_figures(log, DRIFT_FIGURES)
     for name in DRIFT_FIGURES:

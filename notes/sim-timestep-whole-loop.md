@@ -194,3 +194,29 @@ the stop of a sample, not the solver's divergence: a sample can still stop on it
 In the clean-clone CI runs of e44a20c, ae900c7 and 3780c58 samples 11 and 33 were rerun
 (ramp_reruns = 1) and all 40 samples gave figures: untrimmed at most 4.09 mV, calibrated at
 most 0.88 mV; the other 38 needed no rerun.
+
+## Fourth pass: the charge tolerance and breakpoints (stage 4, M2)
+
+Tried (scratch copies of the mean deck of the stage 3 circuit, schematic with ota1 extracted,
+the first 50 us from t = 0, each run alone on a core, CPU seconds from `time`):
+
+| options after the power-up (the configuration's gear, reltol 1e-4) | 50 us at tt | CPU |
+|---|---|---|
+| trtol 3 (the bench's) | through | 176 s (3.5 s per us) |
+| trtol 1, method trap | through | 179 s |
+| trtol 3, KLU | through | 173 s |
+| trtol 3, chgtol 1e-13 | stopped at 20.75 us (first strobe after RST) | |
+| trtol 3, chgtol 1e-12 | stopped at 27.76 us (0.8 s per us until then) | |
+| chgtol 1e-12, breakpoints every 0.5 ns over 20 ns after each CLK edge | stopped at 23.76 us | |
+| chgtol 1e-12, breakpoints every 0.5 ns over 12 ns | through, 75 s (1.5 s per us) | |
+| chgtol 1e-12, breakpoints every 0.25 ns over 16 ns | through, 144 s | |
+| chgtol 1e-13, breakpoints every 0.5 ns over 20 ns | through, 130 s | |
+
+The charge tolerance sets most of the time points (the small charges of the logic's gates sit
+below the default chgtol of 1e-14 C, which then sets their truncation bound), so raising it is
+the one lever found that is several times faster; but it lets the step grow into a latch's
+decision, and the stop of the first pass comes back. The setting that ran the 50 us through at
+tt (chgtol 1e-12, 0.5 ns breakpoints over 12 ns) stopped in the full 308 us run at slow_cold
+at 33.26 us and at fast_hot at 49.26 us, each 5 to 6 ns after a CLK edge, inside the
+breakpoint window: short steps near the strobe do not prevent the divergence. Not taken; the
+benches keep their tolerances. trap and KLU save 0 to 2 %.
