@@ -1,11 +1,12 @@
 * ------------------------------------------------------------------------------------------
-* clkgen.sp - clock generator timing window, with the comparator's own Y
+* clkgen.sp - clock generator timing window and chop drive, with the comparator's Y
 * ------------------------------------------------------------------------------------------
 .include sources.inc
 
 * ---- Device under test, on its own supply branch (0 V ammeter) for its power ----
 VMEAS vdd   vddc  0
-XDUT  clk y p1 p1b p1d p1db p2 p2b p2d p2db p1dy p1dyb p1dn p1dnb p2dy p2dyb p2dn p2dnb vddc 0 clkgen
+XDUT  clk y rst chop p1 p1b p1d p1db p2 p2b p2d p2db p1dy p1dyb p1dn p1dnb p2dy p2dyb p2dn p2dnb
++     cs csb cx cxb vddc 0 clkgen
 
 * ---- Loads as in the modulator ----
 XL1   p1    0     cparasitic c=60f   ; switch gates plus wire
@@ -24,12 +25,25 @@ XL13  p2dy  0     cparasitic c=20f
 XL14  p2dyb 0     cparasitic c=20f
 XL15  p2dn  0     cparasitic c=20f
 XL16  p2dnb 0     cparasitic c=20f
+XL17  cs    0     cparasitic c=25f   ; chop1: 4 input-chopper NMOS gates, 2 TG NMOS gates, wire
+XL18  csb   0     cparasitic c=20f   ; chop1: the output chopper's PMOS gates, wire
+XL19  cx    0     cparasitic c=25f
+XL20  cxb   0     cparasitic c=20f
+
+* ---- RST and CHOP from the start-up logic: VDD-level CMOS through 1 kOhm, 1 ns edges at
+* P1 starts (CLK rises at 0.25 + n us) ----
+* n = 0: RST = 1; n = 1: RST = 0, CHOP = 0; n = 2, 3, 4: CHOP = 1 (three toggles);
+* n = 5, 6: RST = 1 again with CHOP = 1
+VRST_S rst_s  0   pwl(0 {vdd} 1.25u {vdd} 1.251u 0 5.25u 0 5.251u {vdd})
+RRSTI  rst_s  rst 1k
+VCHP_S chop_s 0   pwl(0 0 2.25u 0 2.251u {vdd})
+RCHP   chop_s chop 1k
 
 * ---- Y from the comparator, strobed by P1DB (evaluates when P1D falls) ----
-XCMP  inp inn p1db rst y yb vdd 0 comparator
+XCMP  inp inn p1db rstc y yb vdd 0 comparator
 XLY   y     0     cparasitic c=17f   ; Y wire 15 fF plus the DOUT buffer's first gate
 *                                    (YB drives nothing in the modulator)
-RRST  rst   0     1k                 ; RST held low
+RRST  rstc  0     1k                 ; comparator's RST held low (its clear is not under test)
 * Input: VCM +- 0.5 mV a side, sign changed at mid-P1 of every cycle: +1 mV at the strobes
 * at 0.75, 2.75, 4.75 us, -1 mV at 1.75, 3.75, 5.75 us, so Y toggles every cycle.
 * Each half through 10 kOhm into 0.4 pF (OTA2's output with Cint2, as seen by the comparator).
@@ -43,6 +57,7 @@ CSN   inn   0     0.4p
 
 .save v(clk) v(vdd) v(vddc) v(y) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db)
 .save v(p1dy) v(p1dyb) v(p1dn) v(p1dnb) v(p2dy) v(p2dyb) v(p2dn) v(p2dnb) i(vmeas)
+.save v(rst) v(chop) v(cs) v(csb) v(cx) v(cxb)
 .tran 0.5n 6.4u
 
 .control
@@ -199,7 +214,200 @@ let ovs  = on1y*on1n + on2y*on2n
 let ovint = -1
 meas tran ovint integ ovs from=2.5u to=6.35u
 let dacov = ovint*1e9
-* ---- Power of clkgen, loads included, over four whole cycles ----
+* ---- Chop drive ----
+* Straight conducts while CS is above VDD/4 or CSB below 3/4 VDD; crossed likewise (CX, CXB).
+* A drive is settled within 10 % of its rail; an edge starts when it leaves that band.
+let vlo = 0.1*vdd_v
+let vhi = 0.9*vdd_v
+let son = ((v(cs) gt tq) + (v(csb) lt tqh)) gt 0
+let xon = ((v(cx) gt tq) + (v(cxb) lt tqh)) gt 0
+let chov = son*xon
+let chint = -1
+meas tran chint integ chov from=0.3u to=6.4u
+if chint lt 0
+  let nf = nf + 1
+end
+* State changes at the P1 starts n = 2, 3, 4 (toggles) and 5 (RST): break-before-make gap,
+* P2D/P2DB settled to the first chop edge, last chop drive settled to P2's next start.
+let bbm   = 1e9
+let early = 1e9
+let late  = 1e9
+let n = 2
+while n < 6
+  let tn = 0.25e-6 + n*1e-6
+  let tofa = -1
+  let tofb = -1
+  let tona = -1
+  let tonb = -1
+  let ts1 = -1
+  let ts2 = -1
+  let ts3 = -1
+  let ts4 = -1
+  let te1 = -1
+  let te2 = -1
+  let te3 = -1
+  let te4 = -1
+  let tdf = -1
+  let tdbr = -1
+  let tp2on = -1
+  let tp2bon = -1
+  meas tran tdf    when v(p2d)=$&vlo  fall=1 td=$&tn
+  meas tran tdbr   when v(p2db)=$&vhi rise=1 td=$&tn
+  meas tran tp2on  when v(p2)=$&vlo   rise=1 td=$&tn
+  meas tran tp2bon when v(p2b)=$&vhi  fall=1 td=$&tn
+* even n: straight to crossed (CS, CSB break; CX, CXB make); odd n: crossed to straight
+  let tocross = floor(n/2)*2 eq n
+  if tocross
+    meas tran tofa when v(cs)=$&tq   fall=1 td=$&tn
+    meas tran tofb when v(csb)=$&tqh rise=1 td=$&tn
+    meas tran tona when v(cx)=$&tq   rise=1 td=$&tn
+    meas tran tonb when v(cxb)=$&tqh fall=1 td=$&tn
+    meas tran ts1  when v(cs)=$&vhi  fall=1 td=$&tn
+    meas tran ts2  when v(csb)=$&vlo rise=1 td=$&tn
+    meas tran ts3  when v(cx)=$&vlo  rise=1 td=$&tn
+    meas tran ts4  when v(cxb)=$&vhi fall=1 td=$&tn
+    meas tran te1  when v(cs)=$&vlo  fall=1 td=$&tn
+    meas tran te2  when v(csb)=$&vhi rise=1 td=$&tn
+    meas tran te3  when v(cx)=$&vhi  rise=1 td=$&tn
+    meas tran te4  when v(cxb)=$&vlo fall=1 td=$&tn
+  else
+    meas tran tofa when v(cx)=$&tq   fall=1 td=$&tn
+    meas tran tofb when v(cxb)=$&tqh rise=1 td=$&tn
+    meas tran tona when v(cs)=$&tq   rise=1 td=$&tn
+    meas tran tonb when v(csb)=$&tqh fall=1 td=$&tn
+    meas tran ts1  when v(cx)=$&vhi  fall=1 td=$&tn
+    meas tran ts2  when v(cxb)=$&vlo rise=1 td=$&tn
+    meas tran ts3  when v(cs)=$&vlo  rise=1 td=$&tn
+    meas tran ts4  when v(csb)=$&vhi fall=1 td=$&tn
+    meas tran te1  when v(cx)=$&vlo  fall=1 td=$&tn
+    meas tran te2  when v(cxb)=$&vhi rise=1 td=$&tn
+    meas tran te3  when v(cs)=$&vhi  rise=1 td=$&tn
+    meas tran te4  when v(csb)=$&vlo fall=1 td=$&tn
+  end
+  let cv = vector(16)
+  let cv[0] = tofa
+  let cv[1] = tofb
+  let cv[2] = tona
+  let cv[3] = tonb
+  let cv[4] = ts1
+  let cv[5] = ts2
+  let cv[6] = ts3
+  let cv[7] = ts4
+  let cv[8] = te1
+  let cv[9] = te2
+  let cv[10] = te3
+  let cv[11] = te4
+  let cv[12] = tdf
+  let cv[13] = tdbr
+  let cv[14] = tp2on
+  let cv[15] = tp2bon
+  if vecmin(cv) lt 0
+    let nf = nf + 1
+  else
+    let toff = tofa
+    if tofb gt toff
+      let toff = tofb
+    end
+    let ton = tona
+    if tonb lt ton
+      let ton = tonb
+    end
+    let tfirst = vecmin(cv[4,7])
+    let tlast  = vecmax(cv[8,11])
+    let tp2d = tdf
+    if tdbr gt tp2d
+      let tp2d = tdbr
+    end
+    let tp2 = tp2on
+    if tp2bon lt tp2
+      let tp2 = tp2bon
+    end
+    let g = (ton - toff)*1e9
+    let e = (tfirst - tp2d)*1e9
+    let l = (tp2 - tlast)*1e9
+    if g lt bbm
+      let bbm = g
+    end
+    if e lt early
+      let early = e
+    end
+    if l lt late
+      let late = l
+    end
+  end
+  let n = n + 1
+end
+* an overlap anywhere in the run counts against the gap
+if chint gt 0
+  let bbm = -chint*1e9
+end
+* ---- Chop state, sampled late in each P1 and each P2 ----
+* state 0: straight, all four drives settled; 1: crossed, settled; -1: neither.
+* n = 0, 1, 5, 6 (RST = 1 or CHOP = 0) must read straight; n = 2, 3, 4 must each change it.
+let sts = vector(7)
+let stp = vector(7)
+let n = 0
+while n < 7
+  let sts[n] = -1
+  let stp[n] = -1
+  let tsam = 0.25e-6 + n*1e-6 + 0.45e-6
+  if n eq 6
+    let tsam = 6.39e-6
+  end
+  let k = 0
+  while k < 2
+    let a1 = -1
+    let a2 = -1
+    let a3 = -1
+    let a4 = -1
+    meas tran a1 find v(cs)  at=$&tsam
+    meas tran a2 find v(csb) at=$&tsam
+    meas tran a3 find v(cx)  at=$&tsam
+    meas tran a4 find v(cxb) at=$&tsam
+    let st = -1
+    if (a1 gt vhi) & (a2 lt vlo) & (a3 lt vlo) & (a4 gt vhi)
+      let st = 0
+    end
+    if (a1 lt vlo) & (a2 gt vhi) & (a3 gt vhi) & (a4 lt vlo)
+      let st = 1
+    end
+    if k eq 0
+      let sts[n] = st
+    else
+      let stp[n] = st
+    end
+    let k = k + 1
+    let tsam = tsam + 0.5e-6
+    if tsam gt 6.395e-6
+      let k = 2
+    end
+  end
+  let n = n + 1
+end
+let stp[6] = sts[6]
+let rsterr = 0
+let n = 0
+while n < 7
+  let ctl = (n lt 2) + (n gt 4)
+  if ctl
+    if sts[n] ne 0
+      let rsterr = rsterr + 1
+    end
+    if stp[n] ne 0
+      let rsterr = rsterr + 1
+    end
+  end
+  let n = n + 1
+end
+let togs = 0
+let n = 2
+while n < 5
+  if (sts[n] ge 0) & (sts[n-1] ge 0) & (sts[n] ne sts[n-1]) & (stp[n] eq sts[n])
+    let togs = togs + 1
+  end
+  let n = n + 1
+end
+* ---- Power of clkgen, loads included, over four whole cycles (the chop drive toggling) ----
 let pw = v(vddc)*i(vmeas)
 let pavg = -1
 meas tran pavg avg pw from=2.25u to=6.25u
@@ -211,7 +419,7 @@ if pavg lt 0
   let nf = nf + 1
 end
 * meas_failures: cycles with a failed timing measure or a wrong decision, plus failed
-* overlap and power measures; the figures are printed only when it is 0
+* overlap, chop and power measures; the figures are printed only when it is 0
 echo "meas_failures = $&nf"
 if nf eq 0
   echo "nonoverlap_ns = $&nomin"
@@ -224,6 +432,11 @@ if nf eq 0
   echo "window_ratio = $&ratio"
   echo "dac_overlap_ns = $&dacov"
   echo "power_uw = $&power"
+  echo "chop_bbm_ns = $&bbm"
+  echo "chop_early_ns = $&early"
+  echo "chop_late_ns = $&late"
+  echo "chop_toggles = $&togs"
+  echo "chop_reset_errors = $&rsterr"
 end
 .endc
 .end

@@ -1,125 +1,114 @@
 * ------------------------------------------------------------------------------------------
-* clkgen.spice - non-overlapping clock phases and DAC drives from plain gates
+* clkgen.spice - clock phases, DAC drives and chop drive from plain gates
 * ------------------------------------------------------------------------------------------
-* Cross-coupled NAND pair; each delay is an inverter chain whose lengths taper up and down.
-* Per branch: X = NAND(CLK, F of the other branch); N -> SAx1..SAx4 -> A (DA, P1 to P1D);
-* D -> SBx1..SBx4 -> F (DB). Non-overlap = DA + DB + gate delays.
+* Branch 1: X1 = NAND(CLK, P2DB) -> P1 -> P1B; P1 -> DA1 -> P1D -> P1DB.
+* Branch 2: X2 = NOR(CLK, P1D)   -> P2B -> P2; P2 -> DA2 -> P2D -> P2DB.
+* Each branch waits for the other's delayed phase: non-overlap = DA + three gates.
 *
-.subckt clkgen CLK Y P1 P1B P1D P1DB P2 P2B P2D P2DB P1DY P1DYB P1DN P1DNB P2DY P2DYB P2DN P2DNB VDD VSS
+.subckt clkgen CLK Y RST CHOP P1 P1B P1D P1DB P2 P2B P2D P2DB P1DY P1DYB P1DN P1DNB
++ P2DY P2DYB P2DN P2DNB CS CSB CX CXB VDD VSS
 
-* ---- CLK input ----
-XMI0P  CLKB  CLK   VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; logic size, 2:1 for equal edges
-XMI0N  CLKB  CLK   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
-
-* ---- Branch 1: P1 while CLK is high ----
-XMA1P  X1    CLK   VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; NAND(CLK, F2): parallel PMOS
-XMA2P  X1    F2    VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
+* ---- Branch 1: P1 while CLK is high and P2D is off ----
+XMA1P  X1    CLK   VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; NAND(CLK, P2DB): parallel PMOS
+XMA2P  X1    P2DB  VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
 XMA1N  X1    CLK   NA1 VSS sg13_lv_nmos w=0.6u  l=0.13u ; series pair twice as wide
-XMA2N  NA1   F2    VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
+XMA2N  NA1   P2DB  VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
 XM11P  P1    X1    VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; phase driver
 XM11N  P1    X1    VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
-XM12P  N1    X1    VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; logic: P1 polarity, feeds P1B and DA
-XM12N  N1    X1    VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
-XM13P  P1B   N1    VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; phase driver
-XM13N  P1B   N1    VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
-* Delay DA: four stages, each at most three times the length of the one before, so that
-* no node is kicked more than 0.25 V past a rail through gate capacitance
-* (notes/clkgen-plain-gates.md)
-XM1A1P SA11  N1    VDD VDD sg13_lv_pmos w=0.3u  l=0.4u  ; taper up from logic: small first step
-XM1A1N SA11  N1    VSS VSS sg13_lv_nmos w=0.15u l=0.4u  ; minimum width: least charge
-XM1A2P SA12  SA11  VDD VDD sg13_lv_pmos w=0.3u  l=1.2u  ; PMOS twice as wide: closer edges
-XM1A2N SA12  SA11  VSS VSS sg13_lv_nmos w=0.15u l=1.2u
-XM1A3P SA13  SA12  VDD VDD sg13_lv_pmos w=0.3u  l=2.5u  ; slowest pair: most of DA
+XM12P  P1B   P1    VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; phase driver
+XM12N  P1B   P1    VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
+* Delay DA1: three long stages after P1, whose 60 fF load makes its edge as slow as a 0.4u
+* stage's; each stage at most three times the length of the one before
+XM1A1P SA11  P1    VDD VDD sg13_lv_pmos w=0.3u  l=1.2u  ; minimum width: least charge
+XM1A1N SA11  P1    VSS VSS sg13_lv_nmos w=0.15u l=1.2u
+XM1A2P SA12  SA11  VDD VDD sg13_lv_pmos w=0.3u  l=2.5u  ; slowest pair: most of DA1
+XM1A2N SA12  SA11  VSS VSS sg13_lv_nmos w=0.15u l=2.5u
+XM1A3P SA13  SA12  VDD VDD sg13_lv_pmos w=0.3u  l=2.5u
 XM1A3N SA13  SA12  VSS VSS sg13_lv_nmos w=0.15u l=2.5u
-XM1A4P SA14  SA13  VDD VDD sg13_lv_pmos w=0.3u  l=2.5u
-XM1A4N SA14  SA13  VSS VSS sg13_lv_nmos w=0.15u l=2.5u
-XM16P  A1    SA14  VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; restores the slow edge
-XM16N  A1    SA14  VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
-XM17P  P1D   A1    VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; phase driver
-XM17N  P1D   A1    VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
-XM18P  D1    A1    VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; logic: P1D polarity, feeds P1DB, DB
-XM18N  D1    A1    VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ;  and the y-gating NANDs
-XM19P  P1DB  D1    VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; phase driver (comparator strobe)
-XM19N  P1DB  D1    VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
-* Delay DB: four stages, tapered as DA, about 0.4 x DA
-XM1B1P SB11  D1    VDD VDD sg13_lv_pmos w=0.3u  l=0.4u  ; taper up from logic
-XM1B1N SB11  D1    VSS VSS sg13_lv_nmos w=0.15u l=0.4u
-XM1B2P SB12  SB11  VDD VDD sg13_lv_pmos w=0.3u  l=1u
-XM1B2N SB12  SB11  VSS VSS sg13_lv_nmos w=0.15u l=1u
-XM1B3P SB13  SB12  VDD VDD sg13_lv_pmos w=0.3u  l=1.5u  ; slowest stage of DB
-XM1B3N SB13  SB12  VSS VSS sg13_lv_nmos w=0.15u l=1.5u
-XM1B4P SB14  SB13  VDD VDD sg13_lv_pmos w=0.3u  l=1u    ; taper down into the restorer
-XM1B4N SB14  SB13  VSS VSS sg13_lv_nmos w=0.15u l=1u
-XM1RP  F1    SB14  VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; restores the slow edge
-XM1RN  F1    SB14  VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
+XM13P  P1D   SA13  VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; phase driver, restores the slow edge
+XM13N  P1D   SA13  VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
+XM14P  P1DB  P1D   VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; phase driver (comparator strobe)
+XM14N  P1DB  P1D   VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
 
-* ---- Branch 2: P2 while CLK is low (mirror of branch 1) ----
-XMB1P  X2    CLKB  VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
-XMB2P  X2    F1    VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
-XMB1N  X2    CLKB  NB1 VSS sg13_lv_nmos w=0.6u  l=0.13u
-XMB2N  NB1   F1    VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
-XM21P  P2    X2    VDD VDD sg13_lv_pmos w=1.2u  l=0.13u
-XM21N  P2    X2    VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
-XM22P  N2    X2    VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
-XM22N  N2    X2    VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
-XM23P  P2B   N2    VDD VDD sg13_lv_pmos w=1.2u  l=0.13u
-XM23N  P2B   N2    VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
-XM2A1P SA21  N2    VDD VDD sg13_lv_pmos w=0.3u  l=0.4u
-XM2A1N SA21  N2    VSS VSS sg13_lv_nmos w=0.15u l=0.4u
-XM2A2P SA22  SA21  VDD VDD sg13_lv_pmos w=0.3u  l=1.2u
-XM2A2N SA22  SA21  VSS VSS sg13_lv_nmos w=0.15u l=1.2u
+* ---- Branch 2: P2 while CLK is low and P1D is off ----
+XMB1P  NB1   CLK   VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; NOR(CLK, P1D): series PMOS twice as wide
+XMB2P  X2    P1D   NB1 VDD sg13_lv_pmos w=1.2u  l=0.13u
+XMB1N  X2    CLK   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ; parallel NMOS
+XMB2N  X2    P1D   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
+XM21P  P2B   X2    VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; phase driver
+XM21N  P2B   X2    VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
+XM22P  P2    P2B   VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; phase driver
+XM22N  P2    P2B   VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
+* Delay DA2: as DA1, after P2
+XM2A1P SA21  P2    VDD VDD sg13_lv_pmos w=0.3u  l=1.2u
+XM2A1N SA21  P2    VSS VSS sg13_lv_nmos w=0.15u l=1.2u
+XM2A2P SA22  SA21  VDD VDD sg13_lv_pmos w=0.3u  l=2.5u
+XM2A2N SA22  SA21  VSS VSS sg13_lv_nmos w=0.15u l=2.5u
 XM2A3P SA23  SA22  VDD VDD sg13_lv_pmos w=0.3u  l=2.5u
 XM2A3N SA23  SA22  VSS VSS sg13_lv_nmos w=0.15u l=2.5u
-XM2A4P SA24  SA23  VDD VDD sg13_lv_pmos w=0.3u  l=2.5u
-XM2A4N SA24  SA23  VSS VSS sg13_lv_nmos w=0.15u l=2.5u
-XM26P  A2    SA24  VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
-XM26N  A2    SA24  VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
-XM27P  P2D   A2    VDD VDD sg13_lv_pmos w=1.2u  l=0.13u
-XM27N  P2D   A2    VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
-XM28P  D2    A2    VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
-XM28N  D2    A2    VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
-XM29P  P2DB  D2    VDD VDD sg13_lv_pmos w=1.2u  l=0.13u
-XM29N  P2DB  D2    VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
-XM2B1P SB21  D2    VDD VDD sg13_lv_pmos w=0.3u  l=0.4u
-XM2B1N SB21  D2    VSS VSS sg13_lv_nmos w=0.15u l=0.4u
-XM2B2P SB22  SB21  VDD VDD sg13_lv_pmos w=0.3u  l=1u
-XM2B2N SB22  SB21  VSS VSS sg13_lv_nmos w=0.15u l=1u
-XM2B3P SB23  SB22  VDD VDD sg13_lv_pmos w=0.3u  l=1.5u
-XM2B3N SB23  SB22  VSS VSS sg13_lv_nmos w=0.15u l=1.5u
-XM2B4P SB24  SB23  VDD VDD sg13_lv_pmos w=0.3u  l=1u
-XM2B4N SB24  SB23  VSS VSS sg13_lv_nmos w=0.15u l=1u
-XM2RP  F2    SB24  VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
-XM2RN  F2    SB24  VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
+XM23P  P2D   SA23  VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; phase driver, restores the slow edge
+XM23N  P2D   SA23  VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
+XM24P  P2DB  P2D   VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; phase driver
+XM24N  P2DB  P2D   VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
 
 * ---- y-gated DAC drives (20 fF each) ----
-XMY0P  YI    Y     VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; !Y; logic size keeps Y's load small
-XMY0N  YI    Y     VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
-* P1DYB = NAND(P1D, Y), P1DY = !P1DYB
-XMG1P  P1DYB D1    VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; NAND: parallel PMOS
+* PxDYB = NAND(PxD, Y): the Y device at the foot is shared (P1D and P2D never overlap)
+XMG0N  NG    Y     VSS VSS sg13_lv_nmos w=0.6u  l=0.13u ; shared foot, as a series NAND device
+XMG1P  P1DYB P1D   VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; NAND: parallel PMOS
 XMG2P  P1DYB Y     VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
-XMG1N  P1DYB D1    NG1 VSS sg13_lv_nmos w=0.6u  l=0.13u ; series pair twice as wide
-XMG2N  NG1   Y     VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
-XMG3P  P1DY  P1DYB VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; 0.4 ns edge into 20 fF
-XMG3N  P1DY  P1DYB VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
-* P1DNB = NAND(P1D, !Y), P1DN = !P1DNB
-XMH1P  P1DNB D1    VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
-XMH2P  P1DNB YI    VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
-XMH1N  P1DNB D1    NH1 VSS sg13_lv_nmos w=0.6u  l=0.13u
-XMH2N  NH1   YI    VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
-XMH3P  P1DN  P1DNB VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
-XMH3N  P1DN  P1DNB VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
-* P2DYB = NAND(P2D, Y), P2DY = !P2DYB
-XMJ1P  P2DYB D2    VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
-XMJ2P  P2DYB Y     VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
-XMJ1N  P2DYB D2    NJ1 VSS sg13_lv_nmos w=0.6u  l=0.13u
-XMJ2N  NJ1   Y     VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
-XMJ3P  P2DY  P2DYB VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
-XMJ3N  P2DY  P2DYB VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
-* P2DNB = NAND(P2D, !Y), P2DN = !P2DNB
-XMK1P  P2DNB D2    VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
-XMK2P  P2DNB YI    VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
-XMK1N  P2DNB D2    NK1 VSS sg13_lv_nmos w=0.6u  l=0.13u
-XMK2N  NK1   YI    VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
-XMK3P  P2DN  P2DNB VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
-XMK3N  P2DN  P2DNB VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
+XMG1N  P1DYB P1D   NG  VSS sg13_lv_nmos w=0.6u  l=0.13u ; series pair twice as wide
+XMG3P  P2DYB P2D   VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
+XMG4P  P2DYB Y     VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
+XMG3N  P2DYB P2D   NG  VSS sg13_lv_nmos w=0.6u  l=0.13u
+XMG5P  P1DY  P1DYB VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; 0.4 ns edge into 20 fF
+XMG5N  P1DY  P1DYB VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
+XMG6P  P2DY  P2DYB VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
+XMG6N  P2DY  P2DYB VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
+* PxDN = NOR(PxDB, Y): the Y device at the head is shared; no inverted Y is needed
+XMH0P  NH    Y     VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; shared head, as a series NOR device
+XMH1P  P1DN  P1DB  NH  VDD sg13_lv_pmos w=1.2u  l=0.13u ; series PMOS twice as wide
+XMH1N  P1DN  P1DB  VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ; parallel NMOS
+XMH2N  P1DN  Y     VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
+XMH3P  P2DN  P2DB  NH  VDD sg13_lv_pmos w=1.2u  l=0.13u
+XMH3N  P2DN  P2DB  VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
+XMH4N  P2DN  Y     VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
+XMH5P  P1DNB P1DN  VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; 0.4 ns edge into 20 fF
+XMH5N  P1DNB P1DN  VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
+XMH6P  P2DNB P2DN  VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
+XMH6N  P2DNB P2DN  VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
+
+* ---- Chop drive: divide-by-two, master on P2D, slave on P1 (S = 1: crossed) ----
+* M = NAND(CHOP, CS) is taken while P2D is on; P2D falls 2 ns or more after CLK rises, after
+* CHOP has settled. S = NOR(M, RST) = CHOP & !RST & !S is taken in P1, so S changes only
+* after P2D has fallen. Both latches are static (weak keepers): each holds for 500 ns.
+XMC1P  G1    CHOP  VDD VDD sg13_lv_pmos w=0.3u  l=0.13u ; NAND(CHOP, CS): 490 ns to settle, minimum
+XMC2P  G1    CS    VDD VDD sg13_lv_pmos w=0.3u  l=0.13u
+XMC1N  G1    CHOP  NC1 VSS sg13_lv_nmos w=0.3u  l=0.13u
+XMC2N  NC1   CS    VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
+XMT1N  M     P2D   G1  VSS sg13_lv_nmos w=0.3u  l=0.13u ; master gate: minimum transmission gate
+XMT1P  M     P2DB  G1  VDD sg13_lv_pmos w=0.3u  l=0.13u
+XMM1P  MB    M     VDD VDD sg13_lv_pmos w=0.3u  l=0.13u ; storage inverter, drives the keeper only
+XMM1N  MB    M     VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMK1P  M     MB    VDD VDD sg13_lv_pmos w=0.15u l=1u    ; keeper: weak, so the gate overrides it
+XMK1N  M     MB    VSS VSS sg13_lv_nmos w=0.15u l=1u
+XMC3P  NC3   M     VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; NOR(M, RST): series PMOS twice as wide
+XMC4P  G2    RST   NC3 VDD sg13_lv_pmos w=0.6u  l=0.13u
+XMC3N  G2    M     VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
+XMC4N  G2    RST   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
+XMT2N  S     P1    G2  VSS sg13_lv_nmos w=0.3u  l=0.13u ; slave gate: minimum transmission gate
+XMT2P  S     P1B   G2  VDD sg13_lv_pmos w=0.3u  l=0.13u
+XMK2P  S     CS    VDD VDD sg13_lv_pmos w=0.15u l=1u    ; keeper: weak
+XMK2N  S     CS    VSS VSS sg13_lv_nmos w=0.15u l=1u
+* Break fast, make slow: the first drive of a state to move when it turns off has a strong
+* device; the first to move when it turns on (CS rising, CXB falling) a weak long one, whose
+* ramp to the conducting level gives the gap; CSB and CX follow. Loads 25 fF (CS, CX), 20 fF.
+XMS1P  CS    S     VDD VDD sg13_lv_pmos w=0.15u l=2u    ; slave's inverter is CS: slow rise (make)
+XMS1N  CS    S     VSS VSS sg13_lv_nmos w=0.6u  l=0.13u ; fast fall (straight breaks)
+XMS2P  CSB   CS    VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; CSB follows CS
+XMS2N  CSB   CS    VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
+XMX1P  CXB   S     VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; fast rise (crossed breaks)
+XMX1N  CXB   S     VSS VSS sg13_lv_nmos w=0.15u l=8u    ; slow fall (crossed makes); NMOS 4x as
+*                                                         ; long as XMS1P for the same gap
+XMX2P  CX    CXB   VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; CX follows CXB
+XMX2N  CX    CXB   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
 .ends clkgen
