@@ -107,8 +107,7 @@ XMS1N  CS    S     VSS VSS sg13_lv_nmos w=0.6u  l=0.13u ; fast fall (straight br
 XMS2P  CSB   CS    VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; CSB follows CS
 XMS2N  CSB   CS    VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
 XMX1P  CXB   S     VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; fast rise (crossed breaks)
-XMX1N  CXB   S     VSS VSS sg13_lv_nmos w=0.15u l=8u    ; slow fall (crossed makes); NMOS 4x as
-*                                                         ; long as XMS1P for the same gap
+XMX1N  CXB   S     VSS VSS sg13_lv_nmos w=0.15u l=8u    ; slow fall (crossed makes): NMOS, 4x as long
 XMX2P  CX    CXB   VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; CX follows CXB
 XMX2N  CX    CXB   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
 .ends clkgen
