@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------------------
 * clkgen.spice - clock phases, DAC drives and chop drive from plain gates
 * ------------------------------------------------------------------------------------------
-* Branch 1: X1 = NAND(CLK, P2DB) -> P1 -> P1B; P1 -> DA1 -> P1D -> P1DB.
-* Branch 2: X2 = NOR(CLK, P1D)   -> P2B -> P2; P2 -> DA2 -> P2D -> P2DB.
+* Branch 1: X1 = NAND(CLK, P2DB) -> P1 -> P1B -> DA1 -> P1D -> P1DB.
+* Branch 2: X2 = NOR(CLK, P1D)   -> P2B -> P2;  P2B -> DA2 -> P2D -> P2DB.
 * Each branch waits for the other's delayed phase: non-overlap = DA + three gates.
 *
 .subckt clkgen CLK Y RST CHOP P1 P1B P1D P1DB P2 P2B P2D P2DB P1DY P1DYB P1DN P1DNB
@@ -17,16 +17,14 @@ XM11P  P1    X1    VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; phase driver
 XM11N  P1    X1    VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
 XM12P  P1B   P1    VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; phase driver
 XM12N  P1B   P1    VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
-* Delay DA1: three long stages after P1, whose 60 fF load makes its edge as slow as a 0.4u
-* stage's; each stage at most three times the length of the one before
-XM1A1P SA11  P1    VDD VDD sg13_lv_pmos w=0.3u  l=1.2u  ; minimum width: least charge
-XM1A1N SA11  P1    VSS VSS sg13_lv_nmos w=0.15u l=1.2u
-XM1A2P SA12  SA11  VDD VDD sg13_lv_pmos w=0.3u  l=2.5u  ; slowest pair: most of DA1
-XM1A2N SA12  SA11  VSS VSS sg13_lv_nmos w=0.15u l=2.5u
-XM1A3P SA13  SA12  VDD VDD sg13_lv_pmos w=0.3u  l=2.5u
-XM1A3N SA13  SA12  VSS VSS sg13_lv_nmos w=0.15u l=2.5u
-XM13P  P1D   SA13  VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; phase driver, restores the slow edge
-XM13N  P1D   SA13  VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
+* Delay DA1: two L = 2.5u stages after P1B. No node is kicked more than 0.25 V past a rail
+* (notes/clkgen-plain-gates.md): SA11's drain sees a gate three times its own.
+XM1A1P SA11  P1B   VDD VDD sg13_lv_pmos w=0.3u  l=2.5u  ; minimum width: least charge
+XM1A1N SA11  P1B   VSS VSS sg13_lv_nmos w=0.15u l=2.5u
+XM1A2P SA12  SA11  VDD VDD sg13_lv_pmos w=0.9u  l=2.5u  ; 3x wide: its gate slows SA11, and damps its kick
+XM1A2N SA12  SA11  VSS VSS sg13_lv_nmos w=0.45u l=2.5u
+XM13P  P1D   SA12  VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; phase driver, restores the slow edge
+XM13N  P1D   SA12  VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
 XM14P  P1DB  P1D   VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; phase driver (comparator strobe)
 XM14N  P1DB  P1D   VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
 
@@ -39,15 +37,13 @@ XM21P  P2B   X2    VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; phase driver
 XM21N  P2B   X2    VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
 XM22P  P2    P2B   VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; phase driver
 XM22N  P2    P2B   VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
-* Delay DA2: as DA1, after P2
-XM2A1P SA21  P2    VDD VDD sg13_lv_pmos w=0.3u  l=1.2u
-XM2A1N SA21  P2    VSS VSS sg13_lv_nmos w=0.15u l=1.2u
-XM2A2P SA22  SA21  VDD VDD sg13_lv_pmos w=0.3u  l=2.5u
-XM2A2N SA22  SA21  VSS VSS sg13_lv_nmos w=0.15u l=2.5u
-XM2A3P SA23  SA22  VDD VDD sg13_lv_pmos w=0.3u  l=2.5u
-XM2A3N SA23  SA22  VSS VSS sg13_lv_nmos w=0.15u l=2.5u
-XM23P  P2D   SA23  VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; phase driver, restores the slow edge
-XM23N  P2D   SA23  VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
+* Delay DA2: as DA1, after P2B
+XM2A1P SA21  P2B   VDD VDD sg13_lv_pmos w=0.3u  l=2.5u
+XM2A1N SA21  P2B   VSS VSS sg13_lv_nmos w=0.15u l=2.5u
+XM2A2P SA22  SA21  VDD VDD sg13_lv_pmos w=0.9u  l=2.5u
+XM2A2N SA22  SA21  VSS VSS sg13_lv_nmos w=0.45u l=2.5u
+XM23P  P2D   SA22  VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; phase driver, restores the slow edge
+XM23N  P2D   SA22  VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
 XM24P  P2DB  P2D   VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; phase driver
 XM24N  P2DB  P2D   VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
 
