@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------
-# clkgen-plain-gates.md - clock delays from gates: two failures and their fixes
+# clkgen-plain-gates.md - clock delays from gates: failures, fixes and the stage 4 cut
 # ------------------------------------------------------------------------------------------
 
 ## ---- 1. Resistor-capacitor delays where the specification asks for plain gates ----
@@ -48,3 +48,22 @@ us, minimum-length chains at 12.75 us, two L = 3 um stages at 12.76 us, the kept
 18.26 us (tt, during delay DA before P1D rises) and 0.89 us (slow_cold, supply ramp); it runs
 through at fast_hot. So the stop does not come from the long-channel stages; the cause is
 still open (whole-loop timestep note).
+
+## ---- Stage 4: the DB delays removed, 100 MOS to 80 with the chop drive ----
+
+Each MOS costs every whole-loop run about the same per time point (whole-loop timestep note,
+second pass), so the clock generator was cut for stage 4:
+- The NAND feedback now comes from the other branch's delayed phase driver (P2DB into the
+  NAND of branch 1, P1D into a NOR that replaces branch 2's NAND and CLK inverter), so the
+  non-overlap is DA plus three gates and the DB chains (20 MOS) are gone.
+- DA is two L = 2.5u stages after the phase complement (P1B, P2B) instead of four after a
+  logic copy of the phase; the logic copies N1, N2, D1, D2 are gone (their drivers' outputs
+  feed the next stages).
+- The y-gated drives share the Y device of each NAND pair (foot) and NOR pair (head) and use
+  a NOR on PxDB for the !y drives, so no inverted Y is needed (22 MOS against 26).
+- The chop drive (26 MOS) is added (clkgen-chop-drive note).
+The kick rule stands as its limit (no node more than 0.25 V past a rail); the taper of
+section 2 was one way to meet it, the load on the first long stage is the other: SA11 (L =
+2.5u right after a phase driver) drives a gate three times its own and kicks 0.20 V at ff,
+1.32 V, -40 C (scratch run of the clock bench with the inner nodes saved). The non-overlap at
+that corner went from 4.45 to 3.63 ns (the row asks 3 ns).
