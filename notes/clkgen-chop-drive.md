@@ -16,8 +16,8 @@ its own channel and overlap charge moves its output past the rails (clkgen-plain
 section 2); and two stages give about two thirds of the old four-stage delay.
 
 Fix: two L = 2.5u stages, the second three times as wide (0.9u/0.45u), so that the first
-drives a gate three times its own: worst kick 0.20 V (SA11, ff, 1.32 V, -40 C), non-overlap
-3.63 ns there. A three-stage chain (1.2u, 2.5u, 2.5u, 84 MOS) met the rows too (0.22 V,
+drives a gate three times its own: non-overlap 3.63 ns at ff, 1.32 V, -40 C; worst kick over
+the eight corners 0.22 V (SA21 above VDD at fast_hot; 0.20 V at ff, 1.32 V, -40 C). A three-stage chain (1.2u, 2.5u, 2.5u, 84 MOS) met the rows too (0.22 V,
 3.45 ns) with four devices more.
 
 ## ---- 2. Break-before-make 0.42 ns with an L = 3u NMOS ----
@@ -40,3 +40,12 @@ corner), from the 8u channel's charge when it turns off.
   two MOS, but fights the master's gate through every P2D while RST = 1 and CHOP = 1.
 - Break-before-make from a cross-coupled pair (as the phases), the pair also holding the
   state: 16 MOS before the RST gate, against 12 for the slave latch and the four drives.
+
+## ---- Cost ----
+
+Clock bench deck (clkgen and comparator, 6.4 us, tt), the commit before (9c50c38, 100 MOS)
+and this circuit (80 MOS, the chop drive toggling in four cycles) run side by side, scratch,
+with `rusage all`: 31.3 s and 24.4 s of analysis, 18,005 and 16,967 accepted time points,
+51,734 and 46,389 Newton iterations. With CHOP = 0 (as in the mean bench) the chop drive does
+not switch. Chop drive power at tt: 1.248 uW with CHOP = 1 against 1.099 uW with CHOP held at
+0 (scratch), so 0.15 uW; the whole generator was 1.153 uW before.

@@ -64,6 +64,7 @@ second pass), so the clock generator was cut for stage 4:
 - The chop drive (26 MOS) is added (clkgen-chop-drive note).
 The kick rule stands as its limit (no node more than 0.25 V past a rail); the taper of
 section 2 was one way to meet it, the load on the first long stage is the other: SA11 (L =
-2.5u right after a phase driver) drives a gate three times its own and kicks 0.20 V at ff,
-1.32 V, -40 C (scratch run of the clock bench with the inner nodes saved). The non-overlap at
+2.5u right after a phase driver) drives a gate three times its own; the worst kick over the
+eight corners is 0.22 V (SA21, fast_hot; scratch runs of the clock bench with the inner nodes
+saved). The non-overlap at
 that corner went from 4.45 to 3.63 ns (the row asks 3 ns).
