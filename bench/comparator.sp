@@ -16,7 +16,13 @@
 VMEAS vdd vddc 0
 
 XCMP inp inn p1db 0 y yb vddc 0 comparator
-XCLK clk y p1 p1b p1d p1db p2 p2b p2d p2db p1dy p1dyb p1dn p1dnb p2dy p2dyb p2dn p2dnb vdd 0 clkgen
+XCLK clk y 0 0 p1 p1b p1d p1db p2 p2b p2d p2db p1dy p1dyb p1dn p1dnb p2dy p2dyb p2dn p2dnb
++ cs csb cx cxb vdd 0 clkgen
+* RST and CHOP low; the chop drives loaded as by chop1.
+XLC1 cs  0 cparasitic c=25f
+XLC2 cx  0 cparasitic c=25f
+XLC3 csb 0 cparasitic c=20f
+XLC4 cxb 0 cparasitic c=20f
 
 * Phase-line loads as in the modulator (clkgen bench), so that P1DB has realistic edges.
 XL1  p1   0 cparasitic c=60f
