@@ -37,8 +37,9 @@ module calbench #(
     logic clk   = 1'b0;
     logic rst_n;                                       // asserted at 10 ns, before any edge
     bit   released = 1'b0;
+    bit   run_a    = 1'b1;                             // cleared once these cases are judged
     real  t_pos = 0.0;                                 // time of the last rising edge
-    always #500 clk = ~clk;                            // 1 MHz
+    always #500 if (run_a) clk = ~clk;                 // 1 MHz
     always @(posedge clk) t_pos = $realtime;
 
     event ev_end, ev_check;
@@ -108,16 +109,16 @@ module calbench #(
 
     // ---- One calibration per case ----
     for (genvar i = 0; i < NCASE; i++) begin : g
-        logic       rst, cal, done, dout;
+        logic       rst, cal, done, dout, chop;
         logic [4:0] trim;
         real        vin = 0.0;
 
-        calibration dut (.clk(clk), .rst_n(rst_n), .dout(dout), .rst(rst), .cal(cal),
-                         .trim(trim), .done(done));
+        calibration dut (.clk(clk), .rst_n(rst_n), .dout(dout), .chop_req(1'b0), .rst(rst),
+                         .cal(cal), .trim(trim), .chop(chop), .done(done));
 
         if (i < NMODEL) begin : g_mdl
-            mindal_model mdl (.clk(clk), .rst(rst), .cal(cal), .trim(trim), .vin(vin),
-                              .y(dout));
+            mindal_model mdl (.clk(clk), .rst(rst), .cal(cal), .trim(trim), .chop(chop),
+                              .vin(vin), .y(dout));
             initial begin
                 mdl.vos_v = case_vos(i);
                 mdl.w1_v  = wset(i / NPER, 0);
@@ -152,8 +153,8 @@ module calbench #(
         logic [4:0] wcode [8];
         int         wd [8];
 
-        // RST, CAL, TRIM and done change only on the rising edge
-        always @(rst or cal or trim or done)
+        // RST, CAL, TRIM, CHOP and done change only on the rising edge
+        always @(rst or cal or trim or chop or done)
             if (released && $realtime != t_pos)
                 why = {why, $sformatf(" output moved at %0.0f ns off the edge;", $realtime)};
 
@@ -168,7 +169,9 @@ module calbench #(
                 if (rst !== 1'b0 || cal !== 1'b0) why = {why, " done with RST or CAL high;"};
                 if (hi_run < 2) why = {why, $sformatf(" last reset %0d cycles;", hi_run)};
             end
-            if (^{rst, cal, trim, done, dout} === 1'bx) begin
+            if (chop === 1'b1)
+                why = {why, $sformatf(" CHOP high at edge %0d, none requested;", e)};
+            if (^{rst, cal, trim, chop, done, dout} === 1'bx) begin
                 why = {why, $sformatf(" unknown at edge %0d;", e)};
             end else if (rst) begin
                 if (in_win) why = {why, $sformatf(" count cut at %0d samples;", cnt)};
@@ -312,6 +315,183 @@ module calbench #(
         end
     end
 
+    // ---- Mode cases (design review M1): each on its own clock and power-on reset ----
+    // kind 0   searched straight, reset with CHOP requested, searched chopped
+    // kind 1   the reverse order
+    //          offsets ota1 / residual: +4 / +0.1, -4 / -0.1, -3 / +1.5 mV (codes differ)
+    // kind 2   request 0 and 1 held: the references of kinds 3 and 4 (+4 / +0.1 mV)
+    // kind 3   request reversed 100 ns after edge K of the release: ignored (arst_n rises
+    //          at edge 2); K = 2, 30, 700, 2100, 4200, 5900, 6300, from each request
+    // kind 4   request reversed 100 ns after edge 1, inside the release synchroniser: taken
+    localparam int NKPT  = 7;
+    localparam int NMODE = 6 + 2 + 2 * NKPT + 2;
+    event ev_mcheck;
+    int   n_mode_fin = 0;
+
+    function automatic int mkind(input int j);
+        return j < 3 ? 0 : j < 6 ? 1 : j < 8 ? 2 : j < 8 + 2 * NKPT ? 3 : 4;
+    endfunction
+
+    function automatic logic mreq(input int j);                 // request at the first release
+        case (mkind(j))
+            0:       return 1'b0;
+            1:       return 1'b1;
+            2:       return 1'(j - 6);
+            3:       return 1'((j - 8) / NKPT);
+            default: return 1'(j - 8 - 2 * NKPT);
+        endcase
+    endfunction
+
+    function automatic int medge(input int j);                  // edge of the request change
+        int kpt [NKPT] = '{2, 30, 700, 2100, 4200, 5900, 6300};
+        return mkind(j) == 3 ? kpt[(j - 8) % NKPT] : 1;
+    endfunction
+
+    function automatic real mvos(input int j);                  // ota1's part, V
+        real v [3] = '{4.0e-3, -4.0e-3, -3.0e-3};
+        return mkind(j) <= 1 ? v[j % 3] : 4.0e-3;
+    endfunction
+
+    function automatic real mvres(input int j);                 // chopped residual, V
+        real v [3] = '{0.1e-3, -0.1e-3, 1.5e-3};
+        return mkind(j) <= 1 ? v[j % 3] : 0.1e-3;
+    endfunction
+
+    function automatic real mres(input int j, input logic chopped, input logic [4:0] t);
+        return (chopped ? 0.0 : mvos(j)) + mvres(j) + vtrim(0, t);
+    endfunction
+
+    for (genvar j = 0; j < NMODE; j++) begin : gm
+        logic       ck = 1'b0, run = 1'b1, rn, req;
+        logic       rst, cal, done, dout, chop;
+        logic [4:0] trim;
+        real        vin = 0.0;
+        always #500 if (run) ck = ~ck;                 // 1 MHz, stopped at the case's end
+
+        calibration dut (.clk(ck), .rst_n(rn), .dout(dout), .chop_req(req), .rst(rst),
+                         .cal(cal), .trim(trim), .chop(chop), .done(done));
+        mindal_model mdl (.clk(ck), .rst(rst), .cal(cal), .trim(trim), .chop(chop),
+                          .vin(vin), .y(dout));
+        initial begin
+            mdl.vos_v  = mvos(j);
+            mdl.vres_v = mvres(j);
+        end
+
+        // ---- Stimulus ----
+        initial begin
+            req = mreq(j);
+            #10 rn = 1'b0;
+            repeat (4) @(posedge ck);
+            #300 rn = 1'b1;
+            if (mkind(j) >= 3) begin
+                repeat (medge(j)) @(posedge ck);
+                #100 req = ~req;
+                repeat (E_END - medge(j)) @(posedge ck);
+            end else begin
+                repeat (E_END) @(posedge ck);
+            end
+            if (mkind(j) <= 1) begin                   // reset, the other request, search
+                #200 rn = 1'b0;
+                @(posedge ck);
+                #100 req = ~req;
+                repeat (2) @(posedge ck);
+                #300 rn = 1'b1;
+                repeat (E_END) @(posedge ck);
+            end
+            #1 run = 1'b0;
+            n_mode_fin++;
+        end
+
+        // ---- Checker ----
+        string      why = "";
+        int         e = 0, ph = -1;                    // edges since the release; search
+        int         done_e [2] = '{-1, -1};
+        logic [4:0] code [2];
+        logic       want [2];                          // CHOP of each search
+        logic [9:0] trace [E_END];                     // {rst, cal, trim, chop, done}, search 0
+        real        t_pos_m = 0.0;
+
+        always @(posedge rn) begin
+            e = 0;
+            ph++;
+            want[ph] = (ph == 1 || mkind(j) == 4) ? ~mreq(j) : mreq(j);
+        end
+
+        always @(posedge ck) begin
+            t_pos_m = $realtime;
+            if (rn === 1'b1 && ph >= 0) begin
+                e++;
+                if (done_e[ph] >= 0) begin
+                    if (trim !== code[ph] || cal !== 1'b0 || rst !== 1'b0 || done !== 1'b1)
+                        why = {why, $sformatf(" search %0d: not held after done at edge %0d;",
+                                              ph, e)};
+                end else if (done === 1'b1) begin
+                    done_e[ph] = e;
+                    code[ph]   = trim;
+                end
+            end
+        end
+
+        // CHOP off the edge only while held in reset (it follows the request there)
+        always @(chop)
+            if (rn === 1'b1 && ph >= 0 && e >= 2 && $realtime != t_pos_m)
+                why = {why, $sformatf(" CHOP moved at %0.0f ns off the edge;", $realtime)};
+
+        always @(negedge ck) if (rn !== 1'bx) begin
+            if (^{rst, cal, trim, chop, done, dout} === 1'bx)
+                why = {why, $sformatf(" unknown at %0.0f ns;", $realtime)};
+            else if ((rn === 1'b0 || e < 2) && chop !== req)
+                why = {why, $sformatf(" CHOP %b in reset, request %b, at %0.0f ns;", chop, req,
+                                      $realtime)};
+            else if (rn === 1'b1 && e >= 2 && chop !== want[ph])
+                why = {why, $sformatf(" search %0d: CHOP %b at edge %0d, %b latched;", ph,
+                                      chop, e, want[ph])};
+            if (ph == 0 && rn === 1'b1 && e < E_END)
+                trace[e] = {rst, cal, trim, chop, done};
+        end
+
+        always @(ev_mcheck) begin : fin
+            int    nph, first;
+            real   r [2];
+            string what;
+            nph  = mkind(j) <= 1 ? 2 : 1;
+            what = $sformatf("mode kind %0d, ota1 %+0.1f mV, residual %+0.1f mV, request %b",
+                             mkind(j), mvos(j) * 1.0e3, mvres(j) * 1.0e3, mreq(j));
+            for (int p = 0; p < nph; p++) begin
+                if (done_e[p] < 0 || done_e[p] > E_END - E_HOLD) begin
+                    why = {why, $sformatf(" search %0d not done within %0d cycles;", p,
+                                          E_END - E_HOLD)};
+                end else begin
+                    r[p] = mres(j, want[p], code[p]);
+                    if (mkind(j) <= 2 && (r[p] > RES_MAX || r[p] < -RES_MAX))
+                        why = {why, $sformatf(" search %0d (CHOP %b): residual %+0.3f mV at code %0d;",
+                                              p, want[p], r[p] * 1.0e3, scode(code[p]))};
+                end
+            end
+            // kinds 0 and 1: the chopped code is not the straight one (ota1's part left out)
+            if (mkind(j) <= 1 && done_e[0] >= 0 && done_e[1] >= 0) begin
+                if (scode(code[0]) == scode(code[1]))
+                    why = {why, $sformatf(" code %0d in both modes;", scode(code[0]))};
+                $display("mode case %0d (%s): straight code %+0d (%+0.3f mV), chopped %+0d (%+0.3f mV)",
+                         j, what, scode(code[mkind(j)]), r[mkind(j)] * 1.0e3,
+                         scode(code[1 - mkind(j)]), r[1 - mkind(j)] * 1.0e3);
+            end
+            // kinds 3 and 4: the search edge for edge as the reference of the mode latched
+            if (mkind(j) >= 3) begin
+                first = -1;
+                for (int k = 2; k < E_END && first < 0; k++)
+                    if (trace[k] !== (want[0] ? gm[7].trace[k] : gm[6].trace[k])) first = k;
+                if (first >= 0)
+                    why = {why, $sformatf(" request reversed after edge %0d: search differs from edge %0d;",
+                                          medge(j), first)};
+            end
+            if (why != "") begin
+                $display("FAIL mode case %0d (%s):%s", j, what, why);
+                failures++;
+            end
+        end
+    end
+
     // ---- Run: every case from one power-on reset ----
     initial begin
         #10 rst_n = 1'b0;
@@ -321,6 +501,9 @@ module calbench #(
         repeat (E_END) @(posedge clk);
         #1 -> ev_end;
         #1 -> ev_check;
+        #1 run_a = 1'b0;                               // these cases judged: their clock stops
+        wait (n_mode_fin == NMODE);
+        #1 -> ev_mcheck;
         #1 $display("worst in-range residual %0.3f mV (case %0d); d of 0 on a magnitude trial:",
                     worst_res * 1.0e3, worst_case,
                     " %0d cases of TRIM4 1, %0d of TRIM4 0; equal |d| at the rounding: %0d cases",

@@ -8,6 +8,7 @@ module mindal_model (
   input  logic       rst,   // RST
   input  logic       cal,   // CAL
   input  logic [4:0] trim,  // TRIM[4:0]
+  input  logic       chop,  // CHOP: 0 ota1 straight, 1 chopped at fs/2
   input  real        vin,   // INP - INN, volts (ignored while cal)
   output logic       y      // DOUT
 );
@@ -23,7 +24,8 @@ module mindal_model (
   localparam real PI   = 3.141592653589793;
 
   // ---- Parameters (ideal defaults; set before the first clock edge) ----
-  real    vos_v     = 0.0;      // input-referred offset, V
+  real    vos_v     = 0.0;      // input-referred offset of ota1, V (chopped with CHOP = 1)
+  real    vres_v    = 0.0;      // offset on int1's side of the chopper, V (never chopped)
   real    w1_v      = 1.1e-3;   // trim weights, V per unit of signed code
   real    w2_v      = 1.1e-3;
   real    w4_v      = 1.1e-3;
@@ -47,6 +49,8 @@ module mindal_model (
   logic yq = 1'b0;              // SR latch
   logic rst_q = 1'b1;
   logic [4:0] trim_q = 5'd0;
+  logic chop_q = 1'b0;
+  logic crossed = 1'b0;         // chopper state: 0 straight, 1 crossed
 
   assign y = yq & ~rst;
 
@@ -92,6 +96,7 @@ module mindal_model (
     real yv, u2n;
     rst_q  = rst;
     trim_q = trim;
+    chop_q = chop;
     x      = cal ? 0.0 : vin / VREF;
     if (rst) begin
       u1 = 0.0;
@@ -105,18 +110,23 @@ module mindal_model (
     end
   end
 
-  // ---- End of P2: int1 integrated ----
-  // u1[n+1] = u1[n] + b1*x[n] - a1*y[n] + b1*(vos + vtrim + noise)/VREF
+  // ---- End of P2: int1 integrated; the chopper swaps in the next P1 ----
+  // u1[n+1] = u1[n] + b1*x[n] - a1*y[n] + b1*(c[n]*vos + vres + vtrim + noise)/VREF
+  // c[n] = +1 straight, -1 crossed; with CHOP = 1, c = +1, -1, ... from the RST release
   always @(posedge clk) begin
-    real yv, e, u1n;
+    real yv, c, e, u1n;
     if (rst_q) begin
-      u1 = 0.0;
+      u1      = 0.0;
+      crossed = 1'b0;
     end else begin
-      yv  = yq ? 1.0 : -1.0;
-      e   = vos_v + vtrim(trim_q) + noise_v * gauss();
-      u1n = pole(a1_gain, beta1, K1) * u1 + gain(a1_gain, beta1) * (B1 * x - A1 * yv
-            + B1 * e / VREF);
-      u1  = u1n - lag((u1n - u1) * VREF, gbw1_hz, beta1, slew1_vus) / VREF;
+      if ($isunknown(chop_q)) $fatal(1, "mindal_model: CHOP unknown at %0t", $realtime);
+      yv      = yq ? 1.0 : -1.0;
+      c       = crossed ? -1.0 : 1.0;
+      e       = c * vos_v + vres_v + vtrim(trim_q) + noise_v * gauss();
+      u1n     = pole(a1_gain, beta1, K1) * u1 + gain(a1_gain, beta1) * (B1 * x - A1 * yv
+                + B1 * e / VREF);
+      u1      = u1n - lag((u1n - u1) * VREF, gbw1_hz, beta1, slew1_vus) / VREF;
+      crossed = chop_q & ~crossed;  // divide by two, held straight by CHOP = 0
     end
   end
 
@@ -137,6 +147,7 @@ module mindal_model (
       if (n <= 0 || name.substr(0, 0) == "#") continue;
       if (n != 2) $fatal(1, "mindal_model: %s:%0d: garbled line: %s", fname, lnum, line);
       if      (name == "vos_v")     vos_v     = v;
+      else if (name == "vres_v")    vres_v    = v;
       else if (name == "w1_v")      w1_v      = v;
       else if (name == "w2_v")      w2_v      = v;
       else if (name == "w4_v")      w4_v      = v;

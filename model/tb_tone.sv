@@ -16,6 +16,7 @@ module tb_tone;
   integer nreset = 20;          // +reset=N      cycles of RST from the start
   integer calin  = 0;           // +cal=0|1      CAL through the run
   integer trimin = 0;           // +trim=K       TRIM[4:0] through the run (0..31)
+  integer chopin = 0;           // +chop=0|1     CHOP through the run
   localparam real PI   = 3.141592653589793;
   localparam real TCLK = 1000.0;  // ns, 1 MHz
 
@@ -24,10 +25,12 @@ module tb_tone;
   logic       rst  = 1'b1;
   logic       cal  = 1'b0;
   logic [4:0] trim = 5'd0;
+  logic       chop = 1'b0;
   real        vin  = 0.0;
   logic       y;
 
-  mindal_model dut (.clk(clk), .rst(rst), .cal(cal), .trim(trim), .vin(vin), .y(y));
+  mindal_model dut (.clk(clk), .rst(rst), .cal(cal), .trim(trim), .chop(chop), .vin(vin),
+                    .y(y));
 
   // ---- Clock: P1 (high) first, from 0.25 us, as the transistor benches ----
   initial begin
@@ -53,8 +56,10 @@ module tb_tone;
     void'($value$plusargs("reset=%d", nreset));
     void'($value$plusargs("cal=%d", calin));
     void'($value$plusargs("trim=%d", trimin));
+    void'($value$plusargs("chop=%d", chopin));
     cal  = calin[0];
     trim = trimin[4:0];
+    chop = chopin[0];
     if (params != "") dut.load_params(params);
     // settling error of a 0.2 V differential step in one half period (architecture: 0.1 %)
     $display("settle1_pct = %.6g", 100.0 * dut.lag(0.2, dut.gbw1_hz, dut.beta1, dut.slew1_vus) / 0.2);

@@ -10,9 +10,11 @@ module calibration #(
     input  logic       clk,        // modulator CLK; rising edge = P1 start
     input  logic       rst_n,      // power-on reset, asynchronous, active low
     input  logic       dout,       // modulator DOUT, sampled on the rising edge
+    input  logic       chop_req,   // CHOP request, taken while held in reset
     output logic       rst,        // modulator RST
     output logic       cal,        // modulator CAL
     output logic [4:0] trim,       // modulator TRIM4 (sign), TRIM3:0 (magnitude)
+    output logic       chop,       // modulator CHOP, latched at the reset release
     output logic       done        // search finished, TRIM held
 );
 
@@ -42,6 +44,16 @@ module calibration #(
         else        sync <= {sync[0], 1'b1};
 
     assign arst_n = sync[1];
+
+    // ---- Mode: CHOP follows the request while held in reset, latched at the release ----
+    // chop_q takes the request on every edge in reset, the last one with the edge that
+    // releases arst_n; afterwards it holds until the next reset (design review M1)
+    logic chop_q;
+
+    always_ff @(posedge clk)
+        if (!arst_n) chop_q <= chop_req;
+
+    assign chop = arst_n ? chop_q : chop_req;
 
     // ---- Registers ----
     state_t          state;

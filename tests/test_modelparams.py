@@ -263,8 +263,8 @@ def test_model_settling_and_gain_by_hand(tmp_path):
     tb = tmp_path / "tb_fn.sv"
     tb.write_text(
         "module tb_fn;\n"
-        "  logic clk = 0, rst = 1, cal = 0; logic [4:0] trim = 0; real vin = 0; logic y;\n"
-        "  mindal_model dut (.clk(clk), .rst(rst), .cal(cal), .trim(trim), .vin(vin), .y(y));\n"
+        "  logic clk = 0, rst = 1, cal = 0; logic [4:0] trim = 0; logic chop = 0; real vin = 0; logic y;\n"
+        "  mindal_model dut (.clk(clk), .rst(rst), .cal(cal), .trim(trim), .chop(chop), .vin(vin), .y(y));\n"
         "  initial begin\n"
         "    $display(\"%.16e\", dut.lag(0.01, 1.0e6, 1.0, 1.0));\n"
         "    $display(\"%.16e\", dut.lag(0.4, 1.0e6, 1.0, 1.0));\n"
@@ -292,9 +292,9 @@ def test_model_hierarchical_parameter(tmp_path):
     tb.write_text(
         "`timescale 1ns / 1ps\n"
         "module tb_h;\n"
-        "  logic clk = 0, rst = 1, cal = 1; logic [4:0] trim = 0; real vin = 0.3; logic y;\n"
+        "  logic clk = 0, rst = 1, cal = 1; logic [4:0] trim = 0; logic chop = 0; real vin = 0.3; logic y;\n"
         "  integer ones = 0, k;\n"
-        "  mindal_model dut (.clk(clk), .rst(rst), .cal(cal), .trim(trim), .vin(vin), .y(y));\n"
+        "  mindal_model dut (.clk(clk), .rst(rst), .cal(cal), .trim(trim), .chop(chop), .vin(vin), .y(y));\n"
         "  always #500 clk = ~clk;\n"
         "  initial begin\n"
         "    dut.vos_v = 0.02;\n"
