@@ -29,6 +29,15 @@ set_input_delay -clock clk -min 0.0   [get_ports rst_n]
 # synchroniser takes a release at any time); recovery stays timed against the bound above
 set_false_path -hold -from [get_ports rst_n]
 
-# rst, cal, trim, done: settled within 100 ns of the rising edge (P1 start), never before it
+# chop_req: the CHOP request from the chip, taken by chop_q on every edge while held in
+# reset; bounded as rst_n, setup and hold timed into chop_q
+set_input_delay -clock clk -max 100.0 [get_ports chop_req]
+set_input_delay -clock clk -min 0.0   [get_ports chop_req]
+# exception: in reset chop follows chop_req through a mux, with no edge to meet (RST holds
+# the modulator's chop drive straight); from the release chop comes from chop_q, timed
+set_false_path -from [get_ports chop_req] -to [get_ports chop]
+
+# rst, cal, trim, chop, done: settled within 100 ns of the rising edge (P1 start), never
+# before it
 set_output_delay -clock clk -max [expr {$clk_period - 100.0}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
