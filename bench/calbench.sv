@@ -316,6 +316,7 @@ module calbench #(
     end
 
     // ---- Mode cases (design review M1): each on its own clock and power-on reset ----
+    // run after the cases above are judged (the two sets side by side run slower than apart)
     // kind 0   searched straight, reset with CHOP requested, searched chopped
     // kind 1   the reverse order
     //          offsets ota1 / residual: +4 / +0.1, -4 / -0.1, -3 / +1.5 mV (codes differ)
@@ -362,11 +363,11 @@ module calbench #(
     endfunction
 
     for (genvar j = 0; j < NMODE; j++) begin : gm
-        logic       ck = 1'b0, run = 1'b1, rn, req;
+        logic       ck = 1'b0, run = 1'b0, rn, req;
         logic       rst, cal, done, dout, chop;
         logic [4:0] trim;
         real        vin = 0.0;
-        always #500 if (run) ck = ~ck;                 // 1 MHz, stopped at the case's end
+        always #500 if (run) ck = ~ck;                 // 1 MHz, from the start to the end
 
         calibration dut (.clk(ck), .rst_n(rn), .dout(dout), .chop_req(req), .rst(rst),
                          .cal(cal), .trim(trim), .chop(chop), .done(done));
@@ -379,6 +380,8 @@ module calbench #(
 
         // ---- Stimulus ----
         initial begin
+            wait (!run_a);
+            run = 1'b1;
             req = mreq(j);
             #10 rn = 1'b0;
             repeat (4) @(posedge ck);
