@@ -147,7 +147,7 @@ module calbench #(
         string      why = "";
         int         e = 0, hi_run = 0, k_first = -1, cnt = 0, ones = 0, nwin = 0;
         int         done_edge = -1;
-        bit         in_win = 1'b0;
+        bit         in_win = 1'b0, chop_seen = 1'b0;
         logic       rst_s = 1'b1;
         logic [4:0] wtrim, held;
         logic [4:0] wcode [8];
@@ -169,8 +169,9 @@ module calbench #(
                 if (rst !== 1'b0 || cal !== 1'b0) why = {why, " done with RST or CAL high;"};
                 if (hi_run < 2) why = {why, $sformatf(" last reset %0d cycles;", hi_run)};
             end
-            if (chop === 1'b1)
+            if (chop === 1'b1 && !chop_seen)           // the first edge only
                 why = {why, $sformatf(" CHOP high at edge %0d, none requested;", e)};
+            if (chop === 1'b1) chop_seen = 1'b1;
             if (^{rst, cal, trim, chop, done, dout} === 1'bx) begin
                 why = {why, $sformatf(" unknown at edge %0d;", e)};
             end else if (rst) begin
@@ -413,6 +414,7 @@ module calbench #(
         logic       want [2];                          // CHOP of each search
         logic [9:0] trace [E_END];                     // {rst, cal, trim, chop, done}, search 0
         real        t_pos_m = 0.0;
+        bit         bad_u = 1'b0, bad_r = 1'b0, bad_s = 1'b0;   // each reported once
 
         always @(posedge rn) begin
             e = 0;
@@ -441,14 +443,18 @@ module calbench #(
                 why = {why, $sformatf(" CHOP moved at %0.0f ns off the edge;", $realtime)};
 
         always @(negedge ck) if (rn !== 1'bx) begin
-            if (^{rst, cal, trim, chop, done, dout} === 1'bx)
-                why = {why, $sformatf(" unknown at %0.0f ns;", $realtime)};
-            else if ((rn === 1'b0 || e < 2) && chop !== req)
-                why = {why, $sformatf(" CHOP %b in reset, request %b, at %0.0f ns;", chop, req,
-                                      $realtime)};
-            else if (rn === 1'b1 && e >= 2 && chop !== want[ph])
-                why = {why, $sformatf(" search %0d: CHOP %b at edge %0d, %b latched;", ph,
-                                      chop, e, want[ph])};
+            if (^{rst, cal, trim, chop, done, dout} === 1'bx) begin
+                if (!bad_u) why = {why, $sformatf(" unknown at %0.0f ns;", $realtime)};
+                bad_u = 1'b1;
+            end else if ((rn === 1'b0 || e < 2) && chop !== req) begin
+                if (!bad_r) why = {why, $sformatf(" CHOP %b in reset, request %b, at %0.0f ns;",
+                                                  chop, req, $realtime)};
+                bad_r = 1'b1;
+            end else if (rn === 1'b1 && e >= 2 && chop !== want[ph]) begin
+                if (!bad_s) why = {why, $sformatf(" search %0d: CHOP %b at edge %0d, %b latched;",
+                                                  ph, chop, e, want[ph])};
+                bad_s = 1'b1;
+            end
             if (ph == 0 && rn === 1'b1 && e < E_END)
                 trace[e] = {rst, cal, trim, chop, done};
         end
