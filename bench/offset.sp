@@ -18,17 +18,18 @@ RINN vcm inn 1k
 *          offset by up to 5 mV: notes/offset-power-on-reset.md)
 *   12.5   u1 sampled (middle of a P1), code 0 drifts for 4 cycles
 *   16.25  code +1, 18.25 code -2, 20.25 code +4, 22.25 code -8, 2 cycles each, no RST
+*   24.25  TRIM 0 (takes effect from the next P2, after the last sample of the codes)
 *   24.5   last u1 sample of the codes
-*   24.25  TRIM 0, RST high for 2 cycles, CHOP high (held straight by RST)
-*   26.25  RST released: straight through this cycle; the chop state swaps at every P1 start
-*          from 27.25 (crossed), 28.25 (straight)
-*   26.5   u1 sampled, then 27.2 / 27.5 and 28.2 / 28.5 (end of P2, middle of P1)
+*   25.25  RST high for 2 cycles, CHOP high (the chop state held straight by RST)
+*   27.25  RST released; the chop state swaps at every P1 start from this one: crossed, then
+*          straight at 28.25, crossed at 29.25
+*   27.5   u1 sampled, then 28.2 / 28.5 and 29.2 / 29.5 (end of P2, middle of P1)
 * ---- Controls from the start-up logic's drivers: 1 kOhm, 1 ns edges ----
-VRST rst_s 0 pwl(0 {vdd} 10.25u {vdd} 10.251u 0 24.25u 0 24.251u {vdd} 26.25u {vdd} 26.251u 0)
+VRST rst_s 0 pwl(0 {vdd} 10.25u {vdd} 10.251u 0 25.25u 0 25.251u {vdd} 27.25u {vdd} 27.251u 0)
 RRST rst_s rst   1k
 VCAL cal_s 0 {vdd}
 RCAL cal_s cal   1k
-VCHP chp_s 0 pwl(0 0 24.25u 0 24.251u {vdd})
+VCHP chp_s 0 pwl(0 0 25.25u 0 25.251u {vdd})
 RCHP chp_s chop  1k
 *          code:     +1 at 16.25        -2 at 18.25        +4 at 20.25        -8 at 22.25, 0 at 24.25
 VT0  t0_s 0 pwl(0 0 16.25u 0 16.251u {vdd} 18.25u {vdd} 18.251u 0)
@@ -44,7 +45,7 @@ RT3  t3_s trim3  1k
 RT4  t4_s trim4  1k
 
 .save v(o1p) v(o1n) v(x1p) v(x1n)
-.tran 20n 28.6u uic
+.tran 20n 29.6u uic
 .control
 * ---- Tolerances: the configuration's (trtol 1) through the ramp, trtol 3 after it ----
 * Through the ramp trtol 7 stopped 3 of 5 samples; after it, 5 of 40 stopped at trtol 7 on
@@ -75,7 +76,7 @@ option trtol=3
 resume
 * ---- A transient that stopped early prints no figure ----
 let tlast = time[length(time)-1]
-if tlast < 28.6u*0.999
+if tlast < 29.6u*0.999
   echo "the transient stopped at $&tlast s: no figures"
   quit 1
 end
@@ -91,16 +92,16 @@ meas tran u1s2 find u1 at=18.5u
 meas tran u1s3 find u1 at=20.5u
 meas tran u1s4 find u1 at=22.5u
 meas tran u1s5 find u1 at=24.5u
-meas tran u1c0 find u1 at=26.5u
-meas tran u1c1 find u1 at=27.2u
-meas tran u1c2 find u1 at=27.5u
-meas tran u1c3 find u1 at=28.2u
-meas tran u1c4 find u1 at=28.5u
+meas tran u1c0 find u1 at=27.5u
+meas tran u1c1 find u1 at=28.2u
+meas tran u1c2 find u1 at=28.5u
+meas tran u1c3 find u1 at=29.2u
+meas tran u1c4 find u1 at=29.5u
 let x1 = v(x1p) - v(x1n)
-meas tran x1c1 find x1 at=27.2u
-meas tran x1c2 find x1 at=27.5u
-meas tran x1c3 find x1 at=28.2u
-meas tran x1c4 find x1 at=28.5u
+meas tran x1c1 find x1 at=28.2u
+meas tran x1c2 find x1 at=28.5u
+meas tran x1c3 find x1 at=29.2u
+meas tran x1c4 find x1 at=29.5u
 meas tran vxp  find v(x1p) at=11.0u
 meas tran vxn  find v(x1n) at=11.0u
 let offset_mv     = 1000*(u1s1 - u1s0)/(4*0.25)
@@ -112,11 +113,12 @@ let w8_mv = (1000*(u1s5 - u1s4)/(2*0.25) - offset_mv)/(-8)
 * ---- Chopped part (CHOP = 1, TRIM = 0; architecture, Modes) ----
 *   offset_chop_mv = du1 over one chop period (one straight and one crossed P2) / (2 b1):
 *                    ota1's offset cancels, the injection on int1's side stays
-*   swap_u1_mv, swap_x_mv = u1's and the summing nodes' step at the swap to crossed, the same
-*                    step at the swap back subtracted, so that the P2-end injection drops out
+*   swap_u1_mv, swap_x_mv = u1's and the summing nodes' step at the swap to straight (28.25),
+*                    the step at the swap back (29.25) subtracted, so that the P2-end
+*                    injection drops out
 *   cp_factor      = swap_u1 / swap_x = 1 + Cp/Cint1 (charge kept on the floating summing node)
-*   swap_ratio     = -swap_u1 / (2 offset_mv cp_factor): 1 when the swap reverses ota1's
-*                    offset (straight, the offset is x = X1P - X1N; crossed, -x)
+*   swap_ratio     = swap_u1 / (2 offset_mv cp_factor): 1 when the swap reverses ota1's offset
+*                    (straight, the offset is x = X1P - X1N; crossed, -x)
 *   swap_dev       = |swap_ratio - 1| where |offset_mv| > 1 mV (design review M5); below, the
 *                    same step error over 1 mV
 let offset_chop_mv     = 1000*(u1c4 - u1c0)/(2*0.25)
@@ -124,8 +126,8 @@ let offset_chop_abs_mv = abs(offset_chop_mv)
 let swap_u1_mv = 1000*((u1c2 - u1c1) - (u1c4 - u1c3))/2
 let swap_x_mv  = 1000*((x1c2 - x1c1) - (x1c4 - x1c3))/2
 let cp_factor  = swap_u1_mv/swap_x_mv
-let swap_ratio = -swap_u1_mv/(2*offset_mv*cp_factor)
-let swap_err_mv = abs(swap_x_mv/2 + offset_mv)
+let swap_ratio = swap_u1_mv/(2*offset_mv*cp_factor)
+let swap_err_mv = abs(swap_x_mv/2 - offset_mv)
 let swap_dev = swap_err_mv/abs(offset_mv)
 if abs(offset_mv) < 1
   let swap_dev = swap_err_mv/1
