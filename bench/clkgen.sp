@@ -6,7 +6,7 @@
 * ---- Device under test, on its own supply branch (0 V ammeter) for its power ----
 VMEAS vdd   vddc  0
 XDUT  clk y rst chop p1 p1b p1d p1db p2 p2b p2d p2db p1dy p1dyb p1dn p1dnb p2dy p2dyb p2dn p2dnb
-+     cs csb cx cxb vddc 0 clkgen
++     cs csb cx cxb ics icx vddc 0 clkgen
 
 * ---- Loads as in the modulator ----
 XL1   p1    0     cparasitic c=60f   ; switch gates plus wire
@@ -29,6 +29,8 @@ XL17  cs    0     cparasitic c=25f   ; chop1: 4 input-chopper NMOS gates, 2 TG N
 XL18  csb   0     cparasitic c=20f   ; chop1: the output chopper's PMOS gates, wire
 XL19  cx    0     cparasitic c=25f
 XL20  cxb   0     cparasitic c=20f
+XL21  ics   0     cparasitic c=5f    ; chop1: 2 input-chopper NMOS gates, wire
+XL22  icx   0     cparasitic c=5f
 
 * ---- RST and CHOP from the start-up logic: VDD-level CMOS through 1 kOhm, 1 ns edges at
 * P1 starts (CLK rises at 0.25 + n us) ----
@@ -57,7 +59,7 @@ CSN   inn   0     0.4p
 
 .save v(clk) v(vdd) v(vddc) v(y) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db)
 .save v(p1dy) v(p1dyb) v(p1dn) v(p1dnb) v(p2dy) v(p2dyb) v(p2dn) v(p2dnb) i(vmeas)
-.save v(rst) v(chop) v(cs) v(csb) v(cx) v(cxb)
+.save v(rst) v(chop) v(cs) v(csb) v(cx) v(cxb) v(ics) v(icx)
 .tran 0.5n 6.4u
 
 .control
@@ -232,6 +234,7 @@ end
 let bbm   = 1e9
 let early = 1e9
 let late  = 1e9
+let ichord = 1e9
 let n = 2
 while n < 6
   let tn = 0.25e-6 + n*1e-6
@@ -284,6 +287,16 @@ while n < 6
     meas tran te3  when v(cs)=$&vhi  rise=1 td=$&tn
     meas tran te4  when v(csb)=$&vlo fall=1 td=$&tn
   end
+* the input chopper's make (ICS or ICX at VDD/2) against the output chopper's make above
+  let ti = -1
+  if tocross
+    meas tran ti when v(icx)=$&th rise=1 td=$&tn
+  else
+    meas tran ti when v(ics)=$&th rise=1 td=$&tn
+  end
+  if ti lt 0
+    let nf = nf + 1
+  end
   let cv = vector(16)
   let cv[0] = tofa
   let cv[1] = tofb
@@ -323,6 +336,10 @@ while n < 6
       let tp2 = tp2bon
     end
     let g = (ton - toff)*1e9
+    let o = (ton - ti)*1e9
+    if o lt ichord
+      let ichord = o
+    end
     let e = (tfirst - tp2d)*1e9
     let l = (tp2 - tlast)*1e9
     if g lt bbm
@@ -420,6 +437,9 @@ if pavg lt 0
 end
 * meas_failures: cycles with a failed timing measure or a wrong decision, plus failed
 * overlap, chop and power measures; the figures are printed only when it is 0
+* ichop_overlap_v: the higher of the two input-chopper gates at any time, at its worst
+let ichlo = (v(ics) + v(icx) - abs(v(ics) - v(icx)))/2
+meas tran ichov max ichlo
 echo "meas_failures = $&nf"
 if nf eq 0
   echo "nonoverlap_ns = $&nomin"
@@ -437,6 +457,8 @@ if nf eq 0
   echo "chop_late_ns = $&late"
   echo "chop_toggles = $&togs"
   echo "chop_reset_errors = $&rsterr"
+  echo "ichop_overlap_v = $&ichov"
+  echo "ichop_order_ns = $&ichord"
 end
 .endc
 .end

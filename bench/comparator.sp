@@ -17,7 +17,7 @@ VMEAS vdd vddc 0
 
 XCMP inp inn p1db 0 y yb vddc 0 comparator
 XCLK clk y 0 0 p1 p1b p1d p1db p2 p2b p2d p2db p1dy p1dyb p1dn p1dnb p2dy p2dyb p2dn p2dnb
-+ cs csb cx cxb vdd 0 clkgen
++ cs csb cx cxb ics icx vdd 0 clkgen
 * RST and CHOP low; the chop drives loaded as by chop1.
 XLC1 cs  0 cparasitic c=25f
 XLC2 cx  0 cparasitic c=25f

@@ -54,7 +54,7 @@ XINTB vcm vcm vcm vcmi vrefp vrefn x1p x1n o1p o1n lo hi lo hi hi lo hi lo
 * trimdac: VREFP VREFN VCMI X1P X1N TRIM0..TRIM4 P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS
 XTRIM vrefp vrefn vcmi x1p x1n lo lo lo lo lo lo hi lo hi hi lo hi lo vdd 0 trimdac
 * chop1 straight (CHOP = 0), as in the modulator: its switches' noise too.
-XCH1 x1p x1n a1ip a1in a1op a1on o1p o1n hi lo lo hi vdd 0 chop1
+XCH1 x1p x1n a1ip a1in a1op a1on o1p o1n hi lo lo hi hi lo vdd 0 chop1
 XOTA1 a1ip a1in a1op a1on vcm vbp lo hi hi lo vdd 0 ota1
 XCS2P1 o1p vcmi cap_cmim w=8.1u l=8.1u
 XCS2P2 o1p vcmi cap_cmim w=8.1u l=8.1u

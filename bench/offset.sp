@@ -23,7 +23,9 @@ RINN vcm inn 1k
 *   25.25  RST high for 2 cycles, CHOP high (the chop state held straight by RST)
 *   27.25  RST released; the chop state swaps at every P1 start from this one: crossed, then
 *          straight at 28.25, crossed at 29.25
-*   27.5   u1 sampled, then 28.2 / 28.5 and 29.2 / 29.5 (end of P2, middle of P1)
+*   28.2   u1 sampled at the end of each P2 (28.2, 29.2, 30.2) and of each P1 (28.74, 29.74):
+*          after a swap ota1 settles through the P1 with a slow tail, so the middle of a P1 is
+*          no settled point (notes/chop-swap-settling.md)
 * ---- Controls from the start-up logic's drivers: 1 kOhm, 1 ns edges ----
 VRST rst_s 0 pwl(0 {vdd} 10.25u {vdd} 10.251u 0 25.25u 0 25.251u {vdd} 27.25u {vdd} 27.251u 0)
 RRST rst_s rst   1k
@@ -45,7 +47,7 @@ RT3  t3_s trim3  1k
 RT4  t4_s trim4  1k
 
 .save v(o1p) v(o1n) v(x1p) v(x1n)
-.tran 20n 29.6u uic
+.tran 20n 30.3u uic
 .control
 * ---- Tolerances: the configuration's (trtol 1) through the ramp, trtol 3 after it ----
 * Through the ramp trtol 7 stopped 3 of 5 samples; after it, 5 of 40 stopped at trtol 7 on
@@ -76,7 +78,7 @@ option trtol=3
 resume
 * ---- A transient that stopped early prints no figure ----
 let tlast = time[length(time)-1]
-if tlast < 29.6u*0.999
+if tlast < 30.3u*0.999
   echo "the transient stopped at $&tlast s: no figures"
   quit 1
 end
@@ -92,16 +94,16 @@ meas tran u1s2 find u1 at=18.5u
 meas tran u1s3 find u1 at=20.5u
 meas tran u1s4 find u1 at=22.5u
 meas tran u1s5 find u1 at=24.5u
-meas tran u1c0 find u1 at=27.5u
 meas tran u1c1 find u1 at=28.2u
-meas tran u1c2 find u1 at=28.5u
+meas tran u1c2 find u1 at=28.74u
 meas tran u1c3 find u1 at=29.2u
-meas tran u1c4 find u1 at=29.5u
+meas tran u1c4 find u1 at=29.74u
+meas tran u1c5 find u1 at=30.2u
 let x1 = v(x1p) - v(x1n)
 meas tran x1c1 find x1 at=28.2u
-meas tran x1c2 find x1 at=28.5u
+meas tran x1c2 find x1 at=28.74u
 meas tran x1c3 find x1 at=29.2u
-meas tran x1c4 find x1 at=29.5u
+meas tran x1c4 find x1 at=29.74u
 meas tran vxp  find v(x1p) at=11.0u
 meas tran vxn  find v(x1n) at=11.0u
 let offset_mv     = 1000*(u1s1 - u1s0)/(4*0.25)
@@ -111,17 +113,18 @@ let w2_mv = (1000*(u1s3 - u1s2)/(2*0.25) - offset_mv)/(-2)
 let w4_mv = (1000*(u1s4 - u1s3)/(2*0.25) - offset_mv)/4
 let w8_mv = (1000*(u1s5 - u1s4)/(2*0.25) - offset_mv)/(-8)
 * ---- Chopped part (CHOP = 1, TRIM = 0; architecture, Modes) ----
-*   offset_chop_mv = du1 over one chop period (one straight and one crossed P2) / (2 b1):
-*                    ota1's offset cancels, the injection on int1's side stays
-*   swap_u1_mv, swap_x_mv = u1's and the summing nodes' step at the swap to straight (28.25),
-*                    the step at the swap back (29.25) subtracted, so that the P2-end
-*                    injection drops out
+*   offset_chop_mv = du1 from the end of a crossed P2 to the end of the next crossed P2 (one
+*                    straight and one crossed P2, both swaps) / (2 b1): ota1's offset
+*                    cancels, the injection on int1's side stays
+*   swap_u1_mv, swap_x_mv = u1's and the summing nodes' step from the end of a P2 to the end
+*                    of the next P1 at the swap to straight (28.25), the same step at the
+*                    swap back (29.25) subtracted, so that the P2-end injection drops out
 *   cp_factor      = swap_u1 / swap_x = 1 + Cp/Cint1 (charge kept on the floating summing node)
 *   swap_ratio     = swap_u1 / (2 offset_mv cp_factor): 1 when the swap reverses ota1's offset
 *                    (straight, the offset is x = X1P - X1N; crossed, -x)
 *   swap_dev       = |swap_ratio - 1| where |offset_mv| > 1 mV (design review M5); below, the
 *                    same step error over 1 mV
-let offset_chop_mv     = 1000*(u1c4 - u1c0)/(2*0.25)
+let offset_chop_mv     = 1000*(u1c5 - u1c1)/(2*0.25)
 let offset_chop_abs_mv = abs(offset_chop_mv)
 let swap_u1_mv = 1000*((u1c2 - u1c1) - (u1c4 - u1c3))/2
 let swap_x_mv  = 1000*((x1c2 - x1c1) - (x1c4 - x1c3))/2

@@ -7,10 +7,10 @@
 * int2 and ota2 stay in as the first integrator's real load (Cs2 sampling u1).
 XBIAS ibias vbp vdd 0 bias
 XCLK clk ybench rst chop p1 p1b p1d p1db p2 p2b p2d p2db p1dy p1dyb p1dn p1dnb p2dy p2dyb p2dn
-+ p2dnb cs csb cx cxb vdd 0 clkgen
++ p2dnb cs csb cx cxb ics icx vdd 0 clkgen
 XINT1 inp inn vcm vcmi vrefp vrefn x1p x1n o1p o1n p1 p1b p1d p1db p2 p2b p2d p2db p2dy p2dyb p2dn p2dnb rst cal vdd 0 int1
 XTRIM vrefp vrefn vcmi x1p x1n trim0 trim1 trim2 trim3 trim4 p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 trimdac
-XCH1 x1p x1n a1ip a1in a1op a1on o1p o1n cs csb cx cxb vdd 0 chop1
+XCH1 x1p x1n a1ip a1in a1op a1on o1p o1n cs csb cx cxb ics icx vdd 0 chop1
 XOTA1 a1ip a1in a1op a1on vcm vbp p1 p1b p2 p2b vdd 0 ota1
 XINT2 o1p o1n vcm vcmi vrefp vrefn x2p x2n o2p o2n p1 p1b p1d p1db p2 p2b p2d p2db p1dy p1dyb p1dn p1dnb rst vdd 0 int2
 XOTA2 x2p x2n o2p o2n vcm vbp p1 p1b p2 p2b vdd 0 ota2

@@ -83,7 +83,7 @@ XWN o1n 0 cparasitic c=15f
 * and to o1pa/o1na.
 VIDD vdd vdda dc 0
 XOTA1 g1p g1n oap oan vcm vbp p1 p1b p2 p2b vdda 0 ota1
-XCH1 x1p x1n g1p g1n oap oan o1pa o1na cs csb cx cxb vdda 0 chop1
+XCH1 x1p x1n g1p g1n oap oan o1pa o1na cs csb cx cxb cs cx vdda 0 chop1
 XNET x1p x1n o1p o1n vrefp vrefn vcmi net1
 * Differential break at the outputs: + on the network side (o1p), - on chop1's side (o1pa).
 VBRP o1p o1pa dc 0 ac 0
@@ -110,7 +110,7 @@ RHC ctlref xota1.ctrl {rctl}
 * on the CMFB side (the switched caps' average, in parallel with Cc_cm). Own supply, not counted.
 XCORE2 h1p h1n qap qan cg vbp vdd 0 ota1_core
 XCMFB2 qap qan csn vcm vbp p2 p2b p1 p1b vdd 0 cmfb
-XCH2 y1p y1n h1p h1n qap qan q1pa q1na cs csb cx cxb vdd 0 chop1
+XCH2 y1p y1n h1p h1n qap qan q1pa q1na cs csb cx cxb cs cx vdd 0 chop1
 XNET2 y1p y1n q1pa q1na vrefp vrefn vcmi net1
 VBRC cg csn dc 0 ac 0
 IINC 0 cg dc 0 ac 0
@@ -132,7 +132,7 @@ VR1P r1p ri dc 1m
 VR1N r1n ri dc 1m
 VROP rop ro dc 1m
 VRON ron ro dc 1m
-XCH3 r1p r1n ri ri rop ron ro ro cs csb cx cxb vdd 0 chop1
+XCH3 r1p r1n ri ri rop ron ro ro cs csb cx cxb cs cx vdd 0 chop1
 
 .save v(x1p) v(x1n) v(o1p) v(o1n) v(o1pa) v(o1na) v(xota1.ctrl) v(cg) v(vbp) v(vcm) v(vcmi) i(vidd)
 + i(vbrp) i(vbrn) i(vbrc) v(xota1.xcore.da) v(xota1.xcore.db) v(oap) v(oan)

@@ -43,7 +43,7 @@ RS2N s2n_s s2n 5k
 
 * ---- ota1 in int1's P2 network ----
 * chop1 straight (CHOP = 0), as in the modulator: its on-resistance in ota1's loop.
-XCH1 x1p x1n a1ip a1in a1op a1on o1p o1n vdd 0 0 vdd vdd 0 chop1
+XCH1 x1p x1n a1ip a1in a1op a1on o1p o1n vdd 0 0 vdd vdd 0 vdd 0 chop1
 XOTA1 a1ip a1in a1op a1on vcm vbp pl vdd ph 0 vdd 0 ota1
 XCS1P1 s1p x1p cap_cmim w=8.1u l=8.1u
 XCS1P2 s1p x1p cap_cmim w=8.1u l=8.1u

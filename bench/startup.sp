@@ -42,6 +42,19 @@ CDOUT dout 0 100f
 * strobe, CLK fall + 4.7 ns).
 option trtol=3
 run
+* ---- One rerun at the configuration's trtol 1 after a stop (notes/sim-timestep-whole-loop.md) ----
+* A stop is the solver's divergence at a latch, which moves with every change of the circuit;
+* the rerun starts again from 0 s with shorter steps. Its figures replace the stopped run's.
+let tlast = time[length(time)-1]
+if tlast < 40.2u*0.999
+  echo "the transient stopped at $&tlast s: rerun from 0 s at trtol 1"
+  delete all
+  option trtol=1
+  run
+  echo "reruns = 1"
+else
+  echo "reruns = 0"
+end
 * ---- A transient that stopped early prints no figure ----
 let tlast = time[length(time)-1]
 if tlast < 40.2u*0.999

@@ -20,13 +20,15 @@
 * the opening one releases: it is the opening switch's dummy. Half-size dummies would add 4 MOS
 * to every whole-loop run for the part that the pair already cancels; none are used.
 * The output switches sit inside the loop, driven by ota1: their injection settles out.
-.subckt chop1 X1P X1N IP IN OP ON O1P O1N CS CSB CX CXB VDD VSS
+.subckt chop1 X1P X1N IP IN OP ON O1P O1N CS CSB CX CXB ICS ICX VDD VSS
 
 * ---- Input chopper: two mirrored pairs (NMOS, summing node on the drain) ----
-XMSP X1P CS IP VSS sg13_lv_nmos w=0.4u l=0.13u   ; straight X1P-IP: 9.8 kOhm slow_cold
-XMXP X1P CX IN VSS sg13_lv_nmos w=0.4u l=0.13u   ; crossed X1P-IN: X1P's pair, as XMSP
-XMSN X1N CS IN VSS sg13_lv_nmos w=0.4u l=0.13u   ; straight X1N-IN: mirror of XMSP
-XMXN X1N CX IP VSS sg13_lv_nmos w=0.4u l=0.13u   ; crossed X1N-IP: mirror of XMXP
+* Gates on ICS/ICX, clkgen's fast pair: the swap takes about a gate delay inside the output
+* chopper's break, so ota1's inputs float for no longer (notes/chop-swap-settling.md).
+XMSP X1P ICS IP VSS sg13_lv_nmos w=0.4u l=0.13u   ; straight X1P-IP: 9.8 kOhm slow_cold
+XMXP X1P ICX IN VSS sg13_lv_nmos w=0.4u l=0.13u   ; crossed X1P-IN: X1P's pair, as XMSP
+XMSN X1N ICS IN VSS sg13_lv_nmos w=0.4u l=0.13u   ; straight X1N-IN: mirror of XMSP
+XMXN X1N ICX IP VSS sg13_lv_nmos w=0.4u l=0.13u   ; crossed X1N-IP: mirror of XMXP
 
 * ---- Output chopper: L = 0.5u transmission gates (mid-rail) ----
 * Feedback (Cint1 joins X1P to O1N): straight, X1P -> INP, OUTN falls -> O1N -> X1P falls;

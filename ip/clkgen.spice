@@ -6,7 +6,7 @@
 * Each branch waits for the other's delayed phase: non-overlap = DA + three gates.
 *
 .subckt clkgen CLK Y RST CHOP P1 P1B P1D P1DB P2 P2B P2D P2DB P1DY P1DYB P1DN P1DNB
-+ P2DY P2DYB P2DN P2DNB CS CSB CX CXB VDD VSS
++ P2DY P2DYB P2DN P2DNB CS CSB CX CXB ICS ICX VDD VSS
 
 * ---- Branch 1: P1 while CLK is high and P2D is off ----
 XMA1P  X1    CLK   VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; NAND(CLK, P2DB): parallel PMOS
@@ -106,4 +106,19 @@ XMX1P  CXB   S     VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; fast rise (crossed bre
 XMX1N  CXB   S     VSS VSS sg13_lv_nmos w=0.15u l=8u    ; slow fall (crossed makes): NMOS, 4x as long
 XMX2P  CX    CXB   VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; CX follows CXB
 XMX2N  CX    CXB   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
+* Input chopper pair: cross-coupled NORs, ICS = NOR(S, ICX), ICX = NOR(SB, ICS), from the state
+* S and its plain complement SB. They never overlap and swap within a gate delay of S, where
+* the output chopper breaks; it makes 2 ns or more later. A longer float of ota1's inputs
+* picks up charge from ota1's moving internal nodes (notes/chop-swap-settling.md).
+* Load: two 0.4u gates and wire, 5 fF.
+XMN0P  SB    S     VDD VDD sg13_lv_pmos w=0.3u  l=0.13u ; S's complement, both edges fast
+XMN0N  SB    S     VSS VSS sg13_lv_nmos w=0.15u l=0.13u ;  (CS and CXB are slow on one edge)
+XMN1P  NN1   S     VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; NOR(S, ICX): series PMOS twice as wide
+XMN2P  ICS   ICX   NN1 VDD sg13_lv_pmos w=0.6u  l=0.13u
+XMN1N  ICS   S     VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ; parallel NMOS
+XMN2N  ICS   ICX   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
+XMN3P  NN3   SB    VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; NOR(SB, ICS): as NOR(S, ICX)
+XMN4P  ICX   ICS   NN3 VDD sg13_lv_pmos w=0.6u  l=0.13u
+XMN3N  ICX   SB    VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
+XMN4N  ICX   ICS   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
 .ends clkgen

@@ -13,14 +13,14 @@ XBIAS IBIAS VBP VDD VSS bias
 
 * Clock phases, the y-gated DAC drives and the chop drive (straight CS, crossed CX).
 XCLK CLK Y RST CHOP P1 P1B P1D P1DB P2 P2B P2D P2DB P1DY P1DYB P1DN P1DNB P2DY P2DYB P2DN P2DNB
-+ CS CSB CX CXB VDD VSS clkgen
++ CS CSB CX CXB ICS ICX VDD VSS clkgen
 
 * First integrator: Cs1 (2u), Cint1 (8u), input, DAC, CAL and RST switches, OTA1 with its CMFB.
 XINT1 INP INN VCM VCMI VREFP VREFN X1P X1N O1P O1N P1 P1B P1D P1DB P2 P2B P2D P2DB P2DY P2DYB P2DN P2DNB RST CAL VDD VSS int1
 XTRIM VREFP VREFN VCMI X1P X1N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS trimdac
 * chop1 between the summing nodes and ota1's inputs, and between ota1's outputs and u1:
 * straight while CHOP = 0 (the specification's circuit), swapped each cycle while CHOP = 1.
-XCH1  X1P X1N A1IP A1IN A1OP A1ON O1P O1N CS CSB CX CXB VDD VSS chop1
+XCH1  X1P X1N A1IP A1IN A1OP A1ON O1P O1N CS CSB CX CXB ICS ICX VDD VSS chop1
 XOTA1 A1IP A1IN A1OP A1ON VCM VBP P1 P1B P2 P2B VDD VSS ota1
 
 * Second integrator: Cs2 (2u), Cdac2 (1u), Cint2 (4u), switches, OTA2 with its CMFB.

@@ -19,7 +19,7 @@ RESET  = 20     # cycles of RST from the start
 SETTLE = 32     # decisions after the release, not counted
 COUNT  = 256    # counted decisions
 
-FIGURES = ("ones", "mean_fs", "error_pct", "power_uw", "u1_swing_v", "u2_swing_v", "vx2_cm_v",
+FIGURES = ("ones", "mean_fs", "error_pct", "power_uw", "u1_swing_v", "u2_swing_v", "vx2_cm_v", "reruns",
            "vx2_cm_dev_mv")
 
 
