@@ -102,6 +102,11 @@ The analog core (ip/mindal.spice) has the pins of the first table; the start-up 
      - digital in
      - high shorts
      - disconnects INP/INN, Cs1 samples VCM on both sides
+   * - CHOP
+     - digital in
+     - static
+     - 0: ota1 straight (every row of section 5 is judged so); 1: ota1 chopped at fs/2
+       (section 7); changed only with RST high, at the start of a P1
    * - TRIM[4:0]
      - digital in
      - static
@@ -128,9 +133,16 @@ The analog core (ip/mindal.spice) has the pins of the first table; the start-up 
    * - dout
      - in
      - DOUT, sampled on the rising edge
+   * - chop_req
+     - in
+     - the mode asked for: taken while the logic is held in reset, latched at the release;
+       a change later waits for the next reset
    * - rst, cal, trim[4:0]
      - out
      - to RST, CAL and TRIM[4:0]
+   * - chop
+     - out
+     - to CHOP: the latched request, the mode in which the trim code is searched
    * - done
      - out
      - the search has ended; TRIM is held
@@ -173,9 +185,10 @@ Mismatch rows take 40 fixed-seed samples at slow_cold.
 
 The table gives every row of the specification and the project's own rows with the figure at
 each corner (for mismatch rows the worst of the samples), from the clean-clone CI run of commit
-3780c58 (`signoff run signoff/mindal.toml`; ota1 extracted, the other blocks schematic). The
+89dca36 (`signoff run signoff/mindal.toml`; ota1 extracted, the other blocks schematic, chop1
+straight with CHOP = 0 for every row of the specification). The
 row's text says whether its figure comes from transistors or from the model. Where a row was not
-measured, the reason stands in section 10.
+measured, the reason stands in section 11.
 
 .. include:: datasheet_rows.rst
 
@@ -213,13 +226,53 @@ RST high holds both summing nodes of each integrator at VCMI and shorts its outp
 so each Cint keeps its common-mode charge (VCM - VCMI) and loses its difference.
 
 Within each 1 us cycle, measured on the schematic by the clkgen bench (rows clkgen_* of
-section 5): P1 and P2 never overlap (6.6 to 7.3 ns at the three corners, CI run of 3780c58;
-4.45 ns at ff, 1.32 V, -40 C, the crossings record doc/crossings.rst); P1D and P2D open about 5 ns after P1 and P2 (bottom-plate sampling);
+section 5): P1 and P2 never overlap (5.4 to 6.2 ns at the three corners, CI run of 89dca36;
+3.63 ns at ff, 1.32 V, -40 C, the crossings record doc/crossings.rst); P1D and P2D open about 5 ns after P1 and P2 (bottom-plate sampling);
 the comparator strobes u2 when P1D falls, and DOUT settles before P2D rises. The first
 integrator settles its step within the 420 ns left of a half period (row ota1_settling, from
 the model's GBW, feedback factor and slew).
 
-7. Start-up calibration
+7. Modes
+========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - CHOP
+     - chop1 (between int1 and ota1)
+     - use
+   * - 0
+     - straight: X1P-INP, X1N-INN, OUTP-O1P, OUTN-O1N
+     - the specification's circuit; every row of section 5
+   * - 1
+     - swapped at every P1 start after RST falls (crossed first): both pairs crossed
+       every second cycle
+     - ota1's offset and 1/f noise move to fs/2; what is injected on int1's side stays
+
+chop1 (ip/chop1.spice, 12 MOS, no supply current): the input chopper, four NMOS 0.4u/0.13u in
+two mirrored pairs on a fast non-overlapping pair of its own (ICS, ICX), and the output
+chopper, four transmission gates 4u/0.5u on the chop drive CS, CSB, CX, CXB, whose makes come
+2 ns or more after its breaks (clkgen). The input pair swaps within a gate delay inside the
+output chopper's break, so ota1's inputs float for no longer: on the shared, slower drive they
+picked up about 2 mV of offset at each chop period (notes/chop-swap-settling.md). The chop
+state is reset to straight by RST and held straight by CHOP = 0; every chop edge falls inside
+P1, after P2D has fallen, and is done well before P2 rises (rows clkgen_chop_* and
+clkgen_ichop_*). The start-up logic searches the trim code in the mode it latched; a code
+searched in one mode is wrong in the other by up to the whole untrimmed offset, since the
+trim DAC injects on int1's side of the chopper (design review M1).
+
+Chopped offset (offset bench, CHOP = 1 and TRIM = 0 after a 2-cycle RST, drift of u1 from
+the end of one crossed P2 to the next; transistors, CI run of 89dca36, 40 samples at
+slow_cold): -0.36 mV mean, 0.19 mV spread, 0.90 mV worst, 4 of 40 within the own row's
+0.15 mV, against up to 4.57 mV straight. At each swap u1 steps by 0.73 to 1.02 of twice the
+straight offset (1 + Cp/Cint1 included) in the 26 samples whose offset exceeds 1 mV. Both rows
+are open (section 11). chop1 costs ota1 1.4 / 3.4 / 1.3 deg of phase margin at tt / slow_cold
+/ fast_hot (ota1_loop with and without chop1, extracted ota1, sim), within the plan's 5 deg;
+crossed, the margin is the same (row ota1_pm_crossed). The chop drive adds 0.15 uW to clkgen
+at tt (clkgen bench, CHOP = 1 against 0, sim).
+
+8. Start-up calibration
 =======================
 
 rtl/calibration.sv runs once after its power-on reset, clocked by CLK:
@@ -236,21 +289,21 @@ rtl/calibration.sv runs once after its power-on reset, clocked by CLK:
 5. CAL = 0 and RST high for 2 cycles, then RST = 0 and DONE = 1; TRIM is held.
 
 The trim DAC alone, on ideal virtual grounds with ideal phases (trimdac bench, schematic, CI
-run of 3780c58), corrects +15.86 / +15.94 / +16.31 mV at code +15 and -16.28 / -16.11 /
+run of 89dca36), corrects +15.86 / +15.94 / +16.31 mV at code +15 and -16.28 / -16.11 /
 -16.53 mV at code -15 at tt / slow_cold / fast_hot, as an input over Cs1; in the modulator
-(trim bench) the range is 16.42 / 16.34 / 16.62 mV. Over the 40 mismatch samples at slow_cold
-each bit's correction over its weight is 1.112 to 1.225 mV (TRIM0), 1.084 to 1.185 mV (TRIM1),
-1.101 to 1.143 mV (TRIM2) and 1.081 to 1.100 mV (TRIM3) (offset bench, same run).
+(trim bench) the range is 16.41 / 16.36 / 16.53 mV. Over the 40 mismatch samples at slow_cold
+each bit's correction over its weight is 1.164 to 1.294 mV (TRIM0), 1.140 to 1.200 mV (TRIM1),
+1.109 to 1.145 mV (TRIM2) and 1.090 to 1.118 mV (TRIM3) (offset bench, same run).
 
 One count of ones is 0.78 mV at the input. DONE rises 6,188 cycles after the reset's release
 (6.19 ms at 1 MHz), or 5,161 cycles when the code saturates (no rounding count): Icarus runs of
 the logic on the model (calbench, scratch runs).
 
-8. Typical curves
+9. Typical curves
 =================
 
 The curves are drawn by python/mindal/plots.py from the folders of the CI run of commit
-3780c58 (section 5).
+89dca36 (section 5).
 
 .. figure:: spectrum_model_tt.png
 
@@ -262,15 +315,16 @@ The curves are drawn by python/mindal/plots.py from the folders of the CI run of
 
 .. figure:: offset_samples.png
 
-   Input-referred offset over the 40 mismatch samples at slow_cold: before trim (transistors)
-   and after the start-up search (model, with each sample's offset and trim weights).
+   Input-referred offset over the 40 mismatch samples at slow_cold: before trim (transistors),
+   after the start-up search (model, with each sample's offset and trim weights) and with
+   CHOP = 1 and TRIM = 0 (transistors), CI run of 89dca36.
 
 .. figure:: ota1_loop_gain.png
 
    ota1 loop gain in its integrating-phase network, extracted layout, three corners.
 
-9. Layout
-=========
+10. Layout
+==========
 
 ota1 with its CMFB is drawn by layout/ota1.py on the kit's PCells: the input pair as a
 common-centroid array with dummies, the load quad interdigitated, the Miller and CMFB
@@ -282,17 +336,26 @@ are not drawn.
 
    ota1 with its CMFB.
 
-10. Open items
+11. Open items
 ==============
 
 What the run of section 5 did not meet or did not measure is listed below; signoff/pending
 holds the same list for CI.
 
-- CI time: 9,630 CPU seconds against the plan's 7,200 (CI, 3780c58), and the mean bench 1,328
-  to 1,358 s a corner against the 1,200 s cap of one run; the whole-loop exit test (reltol 1e-3,
-  at most 3 s per simulated microsecond) is not met: ngspice stops with "timestep too small" at
-  looser tolerances, where a long Newton step through a resolving latch diverges (the kit's PSP
-  103 has no voltage limiting) and ngspice retries from the diverged iterate.
+- Chopped offset and swap step (rows offset_chopped, chop_swap): see section 7; the
+  residual's terms (int1's switches, the trim DAC's switches, chop1) are not yet split, and
+  int1's summing-node switches were not shrunk (design review M4).
+- Not built: the chopped whole loop against the model over 64 decisions at slow_cold and at ff,
+  1.32 V, -40 C (the model's chopped mode starts straight after RST, the circuit crossed), and
+  the offset against temperature.
+- CI time: 10,868 CPU seconds of make test, within the 12,000 s cap, against the plan's 7,200
+  (CI, 89dca36); the mean bench 1,121 to 2,199 s a corner against the 1,200 s cap of one run,
+  as at tt and fast_hot it stops at trtol 3 and reruns at trtol 1; side by side with stage 3 the
+  mean bench at tt took 1.50 times its CPU seconds (aim 0.8), the offset sample 0.88 (aim 0.9).
+  The whole-loop exit test (reltol 1e-3, at most 3 s per simulated microsecond) is not met:
+  ngspice stops with "timestep too small" at looser tolerances, where a long Newton step
+  through a resolving latch diverges (the kit's PSP 103 has no voltage limiting) and ngspice
+  retries from the diverged iterate.
 - Calibration residual on the model over -17 to +17 mV in 10 uV steps with the 40 samples'
   weights (make offset-sweep, CI run e44a20c's weights): worst 1.0046 mV in sample 37 at
   +0.22 mV, against the plan's 1.0 mV (design review R3); the row's 1.5 mV is met. The count
@@ -302,7 +365,7 @@ holds the same list for CI.
 - The model's noise is an estimate from .noise (no periodic noise analysis in ngspice); its
   settling window is the plan's 420 ns at every corner, not measured from clkgen.
 
-11. Reference
+12. Reference
 =============
 
 The design started from the master's thesis "The design and implementation of Sigma-Delta

@@ -10,9 +10,9 @@ MINDAL design review table
 --------
 
 This table holds every finding of the reviews of MINDAL's plan: the first review (R1 to R11),
-the second review's cases that held against the circuit (C1, C2) and the review of the stage 2
-and 3 plan (S1 to S4), all from the design review of the plan, and the findings that the
-circuit itself raised here (N1 onwards). Each row gives the failing case, its severity, the fix
+the second review's cases that held against the circuit (C1, C2), the review of the stage 2
+and 3 plan (S1 to S4) and that of the stage 4 to 6 plan (M1 to M5), all from the design review
+of the plan, and the findings that the circuit itself raised here (N1 onwards). Each row gives the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it with its result.
 
 2. Sources of the figures
@@ -277,3 +277,72 @@ The table lists each finding once, in the order of the reviews.
        1.0046 mV, sample 37 at +0.22 mV (doc/runs/offset_sweep_slow_cold.txt;
        notes/calibration-count-error.md); 0.978 mV over 38 samples in 0.1 mV steps before
      - met at the row; the plan's 1.0 mV missed in 1 of 40 samples (signoff/pending)
+   * - M1
+     - a CHOP change leaves a trim code searched in the other mode
+     - the trim DAC injects on int1's side of the chopper; a code found straight is wrong
+       chopped by up to the whole untrimmed offset
+     - high
+     - the start-up logic takes chop_req, latches it while held in reset and drives CHOP;
+       a later change waits for the next reset
+     - calbench mode cases on the model (both orders, offsets 4 / 0.1, -4 / -0.1, -3 / 1.5 mV:
+       straight codes -4, +4, +1, chopped 0, 0, -1; the request reversed at 7 points of the
+       search from both levels, outputs equal to a held-request reference): failures 0 of 255 cases (CI, 89dca36);
+       resettest with chop among the outputs: unknown_outputs 0 (CI)
+     - met
+   * - M2
+     - the CI budget counts only new runs
+     - chop1 and its drive add MOS to every whole-loop run
+     - high
+     - clkgen from 100 to 88 MOS with the chop drive (DB chains removed, shared y devices);
+       the chopped drift rides in each offset sample's run; chop64 a make target
+     - side by side on this machine (8 cores, doc/runs/stage4_cost_ratio.txt): the mean bench at tt 1.50 times its stage 3 CPU seconds (aim 0.8: it stops at trtol 3 and
+       reruns at trtol 1), the offset sample 0.88 (aim 0.9) with the chopped part added;
+       CI total 10,868 CPU s of make test (cap 12,000; CI, 89dca36)
+     - offset met; mean open (ci_time_budget, stage4_cost_ratio in signoff/pending)
+   * - M3
+     - chop1 costs ota1 phase margin
+     - 40 kOhm at the output puts a pole at GBW; the input chopper adds more
+     - high
+     - output chopper 4u/0.5u TGs, input chopper 0.4u/0.13u NMOS
+     - ota1_loop with chop1 straight, extracted ota1: PM 75.4 / 77.4 / 71.3 deg against 76.8 /
+       80.9 / 72.6 without (sim); crossed the same (ota1_pm_crossed); ron_out 2.26 / 6.40 /
+       1.30 kOhm, ron_in 4.05 / 9.81 / 3.06 kOhm at tt / slow_cold / fast_hot (sim); CI: 75.4 / 77.4 / 71.3 deg straight and crossed
+     - met
+   * - M4
+     - the chopped-offset limit is mostly used before chop1 adds anything
+     - int1's and the trim DAC's switches inject on int1's side of the chopper
+     - medium
+     - not applied: int1's summing-node switches keep 0.5u/0.13u and get no dummies; the
+       chopped residual is dominated by chop1's drive (N7), mended first
+     - offset_chopped over 40 samples at slow_cold: mean -0.36 mV, spread 0.19 mV, worst 0.90 mV, 4 of 40 within 0.15 mV (CI, 89dca36); the per-term note not made
+       (signoff/pending, chop_residual_terms)
+     - open
+   * - M5
+     - the planned count row cannot see whether the chopper works
+     - a stuck chopper and a working one give the same 64-decision count
+     - medium
+     - chop_swap: u1's step at each swap against twice the straight offset
+     - chop_swap over 40 samples at slow_cold: 0.73 to 1.02 in the 26 samples whose offset exceeds 1 mV, 14 of them outside 1 +- 10 %;
+       6 of the 14 smaller ones outside 0.1 mV of step error (CI, 89dca36); the chop64 record not run
+       (signoff/pending)
+     - open
+   * - N6
+     - the chopped drift read in the middle of P1 reads ota1's settling tail
+     - slow_cold sample 1: -2.74 mV chopped against -2.67 mV straight, +0.62 mV with the
+       other phase of y (scratch)
+     - medium
+     - the chopped part reads u1 at the ends of P2 and the swap from the end of a P2 to the
+       end of the next P1 (notes/chop-swap-settling.md)
+     - the chopped part reads settled points; its figure in CI: M4
+     - met
+   * - N7
+     - ota1's inputs float through the chop drive's 3 ns break and pick up charge
+     - chopped offset 1.97 and 2.35 mV in samples 1 and 2 (straight 1.08 and 0.49 mV); 1.60
+       mV at tt without mismatch
+     - high
+     - the input chopper on a pair of its own that swaps within a gate delay inside the
+       output chopper's break (clkgen, ICS and ICX); the plan's 1 ns break-before-make kept
+       on the output chopper only
+     - 0.35 and 0.64 mV in samples 1 and 2 (sim); 0.070 mV at tt with ideal input drives
+       (scratch); clkgen_ichop_order 3.24 / 3.40 / 3.32 ns, 1.96 ns at ff, 1.32 V, -40 C
+     - improved; offset_chopped still open

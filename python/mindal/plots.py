@@ -95,14 +95,15 @@ def sndr_levels(runs: Path, out: Path) -> None:
     save(fig, out / "sndr_level_model.png")
 
 
-# ---- 3. Offset before and after calibration (40 samples, slow_cold) ----
+# ---- 3. Offset before and after calibration, and chopped (40 samples, slow_cold) ----
 def offsets(runs: Path, out: Path) -> None:
     rows = []
     for d in sorted((runs / "offset").glob("slow_cold_sample_*"),
                     key=lambda p: int(p.name.rsplit("_", 1)[1])):
         fig = figures(d / "command.log")
         if "offset_mv" in fig and "residual_mv" in fig:
-            rows.append((int(d.name.rsplit("_", 1)[1]), fig["offset_mv"], fig["residual_mv"]))
+            rows.append((int(d.name.rsplit("_", 1)[1]), fig["offset_mv"], fig["residual_mv"],
+                         fig.get("offset_chop_mv")))
     if not rows:
         raise PlotError(f"no offset figures under {runs / 'offset'}")
     n = np.array([r[0] for r in rows])
@@ -110,6 +111,10 @@ def offsets(runs: Path, out: Path) -> None:
     ax.plot(n, [r[1] for r in rows], "o", ms=4, label="untrimmed (transistors)")
     ax.plot(n, [r[2] for r in rows], "s", ms=4, label="calibrated (model with the sample's "
             "offset and weights)")
+    chop = [(r[0], r[3]) for r in rows if r[3] is not None]
+    if chop:
+        ax.plot([c[0] for c in chop], [c[1] for c in chop], "^", ms=4,
+                label="CHOP = 1, TRIM = 0 (transistors)")
     for lim, style in ((12.0, ":"), (1.5, "--")):
         ax.axhline(lim, color="k", ls=style, lw=0.7)
         ax.axhline(-lim, color="k", ls=style, lw=0.7)

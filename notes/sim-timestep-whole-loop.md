@@ -220,3 +220,13 @@ tt (chgtol 1e-12, 0.5 ns breakpoints over 12 ns) stopped in the full 308 us run 
 at 33.26 us and at fast_hot at 49.26 us, each 5 to 6 ns after a CLK edge, inside the
 breakpoint window: short steps near the strobe do not prevent the divergence. Not taken; the
 benches keep their tolerances. trap and KLU save 0 to 2 %.
+
+With the stage 4 clkgen (88 MOS, chop drive in, CHOP = 0) the mean bench at trtol 3 stopped at
+tt at 162.26 us (the 84-MOS first cut: ran through, 950 s) and at 192.26 us (88 MOS, sim and
+the clean-clone CI run of 89dca36), at fast_hot at 182.26 us (CI), each 12 ns after a CLK rise,
+where P1D rises (the comparator's precharge and int2's y-gated drives); slow_cold ran through.
+trtol 2.5 stopped at tt at 38.26 us, at the same point of a cycle (scratch copy). The mean and
+startup benches now rerun once from 0 s at the configuration's trtol 1 after a stop (print
+reruns); the rerun costs the stopped part plus a run about 1.4 times longer. The cause in the
+circuit, if any, is not found: the new y-gating shares one Y device between the P1D and P2D
+gates, which leaves a node floating when Y is low; not tried without it.
