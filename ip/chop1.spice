@@ -2,7 +2,7 @@
 * chop1.spice - input and output choppers around ota1
 * ----------------------------------------------------------------------------------------------
 * ---- Sizing ----
-* Input chopper at VCMI = 0.30 V: NMOS, gate at VDD. 0.4u/0.13u: 9.8 kOhm at slow_cold, 3.1 at
+* Input chopper at VCMI = 0.30 V: NMOS, gate at VDD when on. 0.4u/0.13u: 9.8 kOhm at slow_cold, 3.1 at
 * fast_hot at the loop's summing nodes (ota1_loop, ron_in_kohm); 14.5 kOhm at 0.35 V slow_cold
 * (DC sweep, 1 mV across, schematic). 0.3u gave 19.9 kOhm there against the 20 kOhm limit.
 * Output chopper at 0.45..0.75 V, inside ota1's loop: L = 0.5u TGs (design review R6: at
@@ -13,13 +13,14 @@
 * Cost to ota1's phase margin (ota1_loop, extracted ota1): 1.4, 3.4, 1.3 deg at tt, slow_cold,
 * fast_hot (budget 5, design review M3).
 * ---- Injection and dummies ----
-* The input switches come as two mirrored pairs, one a summing node: X1P's pair (to IP on CS,
-* to IN on CX) and X1N's pair (to IN on CS, to IP on CX), all one size and orientation (drain
+* The input switches come as two mirrored pairs, one a summing node: X1P's pair (to IP on ICS,
+* to IN on ICX) and X1N's pair (to IN on ICS, to IP on ICX), all one size and orientation (drain
 * on the summing node). At each swap every summing node sees one switch open and one of the
 * same size close on the complementary drive, so the closing switch takes back about the charge
 * the opening one releases: it is the opening switch's dummy. Half-size dummies would add 4 MOS
 * to every whole-loop run for the part that the pair already cancels; none are used.
-* The output switches sit inside the loop, driven by ota1: their injection settles out.
+* The output switches sit inside the loop, driven by ota1; while they are open ota1's inner
+* nodes move its floating gates, so the input pair swaps within a gate delay (ICS, ICX).
 .subckt chop1 X1P X1N IP IN OP ON O1P O1N CS CSB CX CXB ICS ICX VDD VSS
 
 * ---- Input chopper: two mirrored pairs (NMOS, summing node on the drain) ----
