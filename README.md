@@ -145,8 +145,11 @@ runs' wall times add up to 13,135 s, more than the CPU seconds because runs shar
 mean bench took 2,199 / 1,121 / 2,142 s at tt / slow_cold / fast_hot (tt and fast_hot reran at
 trtol 1 after a stop), against the 1,200 s cap of one run; the 40 offset runs 5,365 s (106 to
 190 s each); startup 182 to 189 s; trim 91 to 95 s; the model bench 30 to 41 s; calbench 148 s;
-the flow 215 s; the chop1 fault's reruns of ota1_loop 8 to 10 s a corner. On a 2-core machine
-the CPU total would take about 91 minutes of the 120. The CI time budget is not met and stands
+the flow 215 s; the chop1 fault's reruns of ota1_loop 8 to 10 s a corner. A second clean-clone run, of
+commit 31309c8 (documents only after 89dca36) with the machine to itself, ended the same way
+(exit 0, SIGNOFF OPEN on the same two rows, ota1 SIGNOFF PASS, the same figures): CPU of make
+test 8,877 s, 2,224 s of wall time, the mean bench 1,737 / 805 / 1,665 s. On a 2-core machine
+8,877 to 10,868 CPU seconds take about 74 to 91 minutes of the 120. The CI time budget is not met and stands
 in signoff/pending, with the whole-loop exit test (notes/sim-timestep-whole-loop.md).
 
 Outside CI: `make latch` (latch margins over 40 samples at both extreme corners), `make -j4
