@@ -1,14 +1,11 @@
 * ------------------------------------------------------------------------------------------
 * clkgen.spice - clock phases, DAC drives and chop drive from plain gates
 * ------------------------------------------------------------------------------------------
-* Branch 1: X1 = NAND(CLK, P2DB) -> P1 -> P1B -> DA1 -> P1D -> P1DB.
-* Branch 2: X2 = NOR(CLK, P1D)   -> P2B -> P2;  P2B -> DA2 -> P2D -> P2DB.
-* Each branch waits for the other's delayed phase: non-overlap = DA + three gates.
-*
 .subckt clkgen CLK Y RST CHOP P1 P1B P1D P1DB P2 P2B P2D P2DB P1DY P1DYB P1DN P1DNB
 + P2DY P2DYB P2DN P2DNB CS CSB CX CXB ICS ICX VDD VSS
 
 * ---- Branch 1: P1 while CLK is high and P2D is off ----
+* Each branch waits for the other's delayed phase: non-overlap = DA + three gates.
 XMA1P  X1    CLK   VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; NAND(CLK, P2DB): parallel PMOS
 XMA2P  X1    P2DB  VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
 XMA1N  X1    CLK   NA1 VSS sg13_lv_nmos w=0.6u  l=0.13u ; series pair twice as wide
