@@ -7,6 +7,7 @@ MINDAL trim bench: full-scale trim correction of both signs
 .include openloop.inc
 .include ydiv.inc
 .include clock_late.inc
+RYH  yhold 0 1k    ; bench y toggles every cycle
 
 * ---- Inputs: VCM through the sensor's 1 kOhm; CAL disconnects them ----
 RINP vcm inp 1k

@@ -313,19 +313,24 @@ The table lists each finding once, in the order of the reviews.
      - int1's and the trim DAC's switches inject on int1's side of the chopper
      - medium
      - not applied: int1's summing-node switches keep 0.5u/0.13u and get no dummies; the
-       chopped residual is dominated by chop1's drive (N7), mended first
-     - offset_chopped over 40 samples at slow_cold: mean -0.36 mV, spread 0.19 mV, worst 0.90 mV, 4 of 40 within 0.15 mV (CI, 89dca36); the per-term note not made
-       (signoff/pending, chop_residual_terms)
+       per-term runs put the largest part elsewhere (notes/chop-residual-terms.md)
+     - each group ideal in turn, slow_cold samples 1 and 2 (scratch): chop1 +0.013 / -0.013 mV,
+       int1 +0.092 / +0.062 mV, trim DAC -0.045 / +0.049 mV, the rest -0.154 / +0.060 mV;
+       offset_chopped over 40 samples at slow_cold: mean -0.02 mV, spread 0.19 mV, worst
+       0.64 mV, 25 of 40 within 0.15 mV, going with ota1's offset (-0.096 of vos_x, correlation
+       -0.82) (sim, this commit)
      - open
    * - M5
      - the planned count row cannot see whether the chopper works
      - a stuck chopper and a working one give the same 64-decision count
      - medium
-     - chop_swap: u1's step at each swap against twice the straight offset
-     - chop_swap over 40 samples at slow_cold: 0.73 to 1.02 in the 26 samples whose offset exceeds 1 mV, 14 of them outside 1 +- 10 %;
-       6 of the 14 smaller ones outside 0.1 mV of step error (CI, 89dca36); the chop64 record not run
-       (signoff/pending)
-     - open
+     - chop_swap: u1's step at each swap over 1 + Cp/Cint1 against twice ota1's straight
+       offset at the summing nodes (the plan's reference, the drift's straight offset, reads
+       that offset times 1.18 and the bench's leak: N9)
+     - chop_swap over 40 samples at slow_cold: worst 0.076 (sample 6, 0.076 mV of step error
+       on a 0.007 mV offset), every sample within (sim, this commit); the chop64 record: see
+       its row of signoff/pending
+     - met (chop_swap)
    * - N6
      - the chopped drift read in the middle of P1 reads ota1's settling tail
      - slow_cold sample 1: -2.74 mV chopped against -2.67 mV straight, +0.62 mV with the
@@ -346,3 +351,34 @@ The table lists each finding once, in the order of the reviews.
      - 0.35 and 0.64 mV in samples 1 and 2 (sim); 0.070 mV at tt with ideal input drives
        (scratch); clkgen_ichop_order 3.24 / 3.40 / 3.32 ns, 1.96 ns at ff, 1.32 V, -40 C
      - improved; offset_chopped still open
+   * - N8
+     - the chopped window of one period reads int1's leak as offset
+     - the bench's y alternates in step with the chop state, so u1 averages +-50 mV over the
+       window; int1 leaks with u1 (ota1's gain, about -0.0009 u1 at each swap): -0.25 mV
+       chopped and +-0.125 mV straight at tt sample 1, -0.179 / +0.319 mV with the two phases of y
+     - high
+     - two chop periods with y held for one cycle twice, so that u1 averages 0 at the P2 ends
+       and at the swaps (bench/offset.sp, bench/ydiv.inc); RST moved half a cycle earlier
+     - tt sample 1 +0.077 mV (scratch); CI-bench figures in M4; the window's end cuts a swap's
+       settling tail: its mirror image reads 0.135 to 0.145 mV apart (slow_cold samples 1, 2)
+     - met (bench); offset_chopped open
+   * - N9
+     - chop_swap's reference was the drift's straight offset
+     - the drift reads ota1's offset times 1 + C/Cs1 (the trim DAC's plates and parasitics,
+       1.18 at tt sample 1) plus the bench's leak; a working chopper read 0.85
+     - medium
+     - the swap judged against ota1's offset at the summing nodes, x at two P2 ends of code 0
+       drawn back to u1 = 0 (vos_x_mv)
+     - chop_swap met in all 40 samples (M5)
+     - met
+   * - N10
+     - the chop at fs/2 locks to the loop's idle pattern at fs/2
+     - at zero input y runs 1, 0, 1, 0 in step with the chop state; a term with u1 times the
+       chop state then reads as offset, its sign set by the phase of the lock: -0.738 and
+       +0.298 mV for the two phases in slow_cold sample 1 (mean -0.220 mV, the bench's figure),
+       -1.933 mV in sample 15 (scratch, notes/chop-swap-settling.md)
+     - high
+     - not applied: a chop rate the idle pattern cannot lock to (the chop state held two
+       cycles), or mirror-image drives for the two swaps; a later stage
+     - no row; signoff/pending (chop_idle_lock)
+     - open

@@ -19,7 +19,7 @@ SOURCES = [ROOT / "rtl" / "calibration.sv", ROOT / "model" / "mindal_model.sv",
 # ---- Figures ----
 DRIFT_FIGURES = ("offset_mv", "offset_abs_mv", "w1_mv", "w2_mv", "w4_mv", "w8_mv", "vx_cm_v",
                  "u1_start_mv", "ramp_reruns", "offset_chop_mv", "offset_chop_abs_mv",
-                 "swap_u1_mv", "swap_x_mv", "cp_factor", "swap_ratio", "swap_dev")
+                 "vos_x_mv", "swap_u1_mv", "swap_x_mv", "cp_factor", "swap_ratio", "swap_dev")
 CAL_FIGURES   = ("code", "residual_mv", "residual_abs_mv")
 
 

@@ -53,3 +53,82 @@ In the clean-clone CI run of 89dca36 (40 samples at slow_cold, transistors): cho
 mean -0.36 mV, spread 0.19 mV, worst 0.90 mV, 4 of 40 within 0.15 mV; the straight offsets
 reach 4.57 mV. A mean that large against its spread points at a systematic term, the output
 chopper's break or the swaps' unequal size in this bench, before mismatch: the next attempt.
+
+## Third pass: the bench's y is locked to the chop state
+
+Seen: in tt sample 1 (scratch copies of the offset deck of dd81352, schematic with ota1
+extracted) the chopped figure read -0.179 mV, and +0.319 mV with the bench's y one cycle later
+(its flip-flop's reset released at 3 us): 0.50 mV apart. The straight offset moved too, from
+2.828 to 2.578 mV. In the clean-clone CI run of 89dca36 the chopped figures had a mean of
+-0.36 mV against a spread of 0.19 mV.
+
+Cause: the bench's y alternates, and so does the chop state: over a chop period u1 at the P2
+ends sits at about 0 and +100 mV (or 0 and -100 mV with the other phase of y), a mean of
++-50 mV, where the loop at zero input has a mean of 0. int1 leaks with u1: the summing nodes
+hold x = +-vos + u1 / A (A about 600: at the ends of crossed P2s -2.456 mV at u1 = +99 mV and
+-2.125 mV at -99 mV), and each swap moves u1 by a further -0.0009 u1 (the steps to straight at
+u1 = +99 and -99 mV were 4.485 and 4.772 mV against 1.0065 times the summing nodes' 4.524 and
+4.631 mV). Both go with u1, not with u1 times the chop state: exchanging ota1's inputs and
+outputs maps the swap to straight onto the swap to crossed at the same u1, so in the loop,
+where u1 averages 0, they add no offset (they are int1's leak, a gain term). In the bench they
+read -0.25 mV chopped and +-0.125 mV straight at tt.
+
+Fix: the chopped window is two chop periods (27.2 to 31.2 us) and the bench's y holds for one
+cycle twice (YHOLD high over the P1DB rises of 28.74 and 30.74 us): u1 at the P2 ends runs
+-100, 0, +100, 0, -100 mV and the swaps see -100, 0, +100 and 0 mV, so both leak terms cancel.
+RST now rises at 24.5 us, over the next two P2s, so the bench runs to 31.3 us (30.3 before).
+The bench's kit flip-flop (34 MOS, an eighth of the bench's devices; the hold would have added
+a kit XOR) became a behavioural master-slave toggle (bench/ydiv.inc): against the flip-flop
+with the hold, slow_cold sample 1 gave the same offset and chopped figures within 0.2 uV
+(2.76238 against 2.76246 mV; -0.22043 against -0.22058 mV), w1 7 uV apart, in 10 % less CPU
+time (75.6 against 84.3 s, the two runs side by side).
+
+Left, and not removed: the two mirror images of the window differ. With y's holds one cycle
+later (u1 at the P2 ends +100, 0, -100, 0, +100 mV) slow_cold samples 1 and 2 read -0.086 and
++0.166 mV; the bench as built reads -0.221 and +0.021 mV: 0.135 and 0.145 mV apart, the same
+in both samples. A swap's settling tail reaches two cycles on (ota1 settles a 2 |u1| kick with
+a slow part), and the window cuts it at its end: the swap at +-100 mV two cycles before the end
+is counted without its later part. In the loop nothing is cut; the bench's figure carries about
++-0.07 mV of this.
+
+## chop_swap: against the summing nodes' offset
+
+Seen: chop_swap in the CI run of 89dca36 read 0.73 to 1.02 of twice the straight offset in the
+samples above 1 mV; tt sample 1 read 0.807, and 0.892 with the other phase of y.
+
+Cause: the straight drift reads ota1's offset times 1 + C / Cs1, where C is what else moves
+between VCMI and the summing nodes on each P2: the trim DAC's 15 Ct a side (32 fF against
+Cs1's 199 fF) and the plates' parasitics; 2.70 mV of drift (the two phases of y averaged)
+against 2.29 mV at the summing nodes in tt sample 1, a factor 1.18. The bench's leak adds its
++-0.125 mV to that. The swap moves u1 by twice the summing nodes' offset times 1 + Cp / Cint1
+only, so a working chopper read 0.85, not 1: the plan's reference (design review M5) was the
+wrong quantity.
+
+Fix: the row takes ota1's straight offset where the swap sees it: x at two P2 ends of code 0
+(14.2 and 15.2 us, u1 near 0 and 100 mV), drawn back to u1 = 0 along the line between them
+(vos_x_mv). Slow_cold samples 1 and 2: swap_ratio 1.003 and 0.885 (swap_dev 0.003, and 0.065 mV
+of step error against 1 mV in sample 2, whose offset is 0.57 mV).
+
+## The loop's idle pattern: a term with the phase of y against the chop
+
+Seen: the loop at zero input runs y = 1, 0, 1, 0 (its idle pattern, at fs/2), in step with the
+chop state (also fs/2), and u1 at the P2 ends about +-50 mV. Scratch copies of slow_cold
+sample 1 set that pattern in the bench (CAL = 0 from 24.5 us, the input stepped by 0.2 V over
+the P1 of 26.25 us to move u1 by 50 mV, no holds, the drift over the two cycles from 27.2 us):
+-0.738 mV with u1 = -50 mV at the swap to straight, +0.298 mV with the other phase (y held
+once before the window, the input step reversed). Their mean, -0.220 mV, is the bench's
+figure with the holds (-0.2204 mV; CAL = 0 there: -0.2202 mV). Sample 15: -1.933 mV with the
+first phase, -0.635 mV with the holds.
+
+Cause: a term that goes with u1 times the chop state: +-0.52 mV at u1 = +-50 mV in sample 1
+(ota1's offset 2.27 mV at the summing nodes) and about 1.3 mV in sample 15 (2.96 mV). It
+needs the two swap directions to differ (ota1's own waveform is the same at every swap of
+this pattern); the likely difference is the drive (the order of ICS, ICX against CS, CX at the
+swap to straight and at the swap to crossed), with ota1's mismatch. Not shown in this pass.
+
+What it means: chopping at fs/2 locks to the loop's idle pattern at fs/2, and the phase of
+the lock sets the sign of this term. The bench's offset_chopped (with the holds) reads the
+part that does not depend on that phase; the term itself is not in any row. The lead for the
+next stage: a chop rate that the idle pattern cannot lock to (the chop state held for two
+cycles: over a chop period u1 then alternates in both states, and the term cancels), or drives
+whose two swaps are mirror images. Recorded in signoff/pending (chop_idle_lock).
