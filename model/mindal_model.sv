@@ -90,10 +90,13 @@ module mindal_model (
     return t[4] ? -m : m;
   endfunction
 
-  // ---- End of P1: x sampled, int2 integrated, comparator strobed ----
+  // ---- End of P1: x sampled, int2 integrated, comparator strobed, chop state for P2 ----
   // u2[n+1] = u2[n] + c1*u1[n+1] - a2*y[n];  y[n+1] = sign(u2[n+1] + vcmp/VREF)
+  // crossed = CHOP & !RST & !crossed: clkgen's divide-by-two, its slave taken in P1 with RST
+  // of that P1 and CHOP of the P2 before (chop_q; CHOP changes only at a P1 start)
   always @(negedge clk) begin
     real yv, u2n;
+    crossed = chop_q & ~rst & ~crossed;
     rst_q  = rst;
     trim_q = trim;
     chop_q = chop;
@@ -110,14 +113,14 @@ module mindal_model (
     end
   end
 
-  // ---- End of P2: int1 integrated; the chopper swaps in the next P1 ----
+  // ---- End of P2: int1 integrated with the chop state of that P2 ----
   // u1[n+1] = u1[n] + b1*x[n] - a1*y[n] + b1*(c[n]*vos + vres + vtrim + noise)/VREF
-  // c[n] = +1 straight, -1 crossed; with CHOP = 1, c = +1, -1, ... from the RST release
+  // c[n] = +1 straight, -1 crossed; with CHOP = 1, c = -1, +1, ... from the RST release
+  // (crossed from the first P1 after it, as clkgen)
   always @(posedge clk) begin
     real yv, c, e, u1n;
     if (rst_q) begin
       u1      = 0.0;
-      crossed = 1'b0;
     end else begin
       if ($isunknown(chop_q)) $fatal(1, "mindal_model: CHOP unknown at %0t", $realtime);
       yv      = yq ? 1.0 : -1.0;
@@ -126,7 +129,6 @@ module mindal_model (
       u1n     = pole(a1_gain, beta1, K1) * u1 + gain(a1_gain, beta1) * (B1 * x - A1 * yv
                 + B1 * e / VREF);
       u1      = u1n - lag((u1n - u1) * VREF, gbw1_hz, beta1, slew1_vus) / VREF;
-      crossed = chop_q & ~crossed;  // divide by two, held straight by CHOP = 0
     end
   end
 
