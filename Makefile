@@ -119,8 +119,10 @@ chop64: layout venv
 	    echo "# $(CHOP64_SAMPLE)). CHOP = 1, CAL = 1, TRIM = 0, RST released at 25.25 us, decisions 0 to 63."; \
 	    echo "# The model's vos_v = offset_mv - offset_chop_mv (ota1's part) and vres_v = offset_chop_mv,"; \
 	    echo "# read from the sample's offset run in the same command; noise_v 0, as the transient."; \
-	    echo "# Stuck: the model at CHOP = 0 with ota1's part +vos_v (straight) or -vos_v (crossed)."; \
-	    grep -E '^([a-z_]+ = |bits )' $$log; } > build/records/chop64_$$c.txt; \
+	    echo "# Stuck: the model at CHOP = 0 with ota1's part +vos_v (straight) or -vos_v (crossed);"; \
+	    echo "# stuck_visible_mv: the least ota1 part (0.5 mV steps) at which a stuck count, either"; \
+	    echo "# state, is two or more from the chopped count on the model (vres_v kept)."; \
+	    grep -E '^([a-z_]+ = |bits |stuck_visible:)' $$log; } > build/records/chop64_$$c.txt; \
 	  cat build/records/chop64_$$c.txt; \
 	done; exit $$st
 

@@ -22,6 +22,8 @@ COUNT = 64
 CHOP_FIGURES   = ("ones_tr", "crossed_tr", "swaps_tr", "first_crossed", "reruns")
 OFFSET_FIGURES = ("offset_mv", "offset_chop_mv")
 DECISION_RE    = re.compile(r"^decision\s+(\S+)\s+(\S+)\s*$")
+STUCK_STEP_V   = 0.5e-3     # offset steps of the stuck-chopper sweep on the model
+STUCK_STEPS    = 100
 
 
 def run(header: Path, netlist: Path, workdir: Path) -> None:
@@ -73,6 +75,19 @@ def agree(a: list, b: list) -> int:
     return next((n for n in range(COUNT) if a[n] != b[n]), COUNT)
 
 
+def stuck_visible_mv(vvp: Path, base: Path, workdir: Path, vres_v: float) -> float | None:
+    """Least ota1 offset (0.5 mV steps, to 50 mV) whose stuck count, either state, is two or
+    more from the chopped count on the model: where the count could tell them apart."""
+    for k in range(1, STUCK_STEPS + 1):
+        vos = k * STUCK_STEP_V
+        chopped = sum(model_bits(vvp, base, workdir, "sweep", vos, vres_v, 1))
+        for sign in (1.0, -1.0):
+            if abs(sum(model_bits(vvp, base, workdir, "sweep", sign * vos, vres_v, 0))
+                   - chopped) >= 2:
+                return vos * 1e3
+    return None
+
+
 def run_chop(header: Path, netlist: Path, workdir: Path, sample: int) -> None:
     seed = os.environ.get("SIGNOFF_SEED", "").strip()
     if seed and int(seed) != sample:
@@ -113,6 +128,11 @@ def run_chop(header: Path, netlist: Path, workdir: Path, sample: int) -> None:
     print(f"agree_stuck_crossed = {agree(bits_tr, stuck_x)}")
     print(f"model_agree_stuck_straight = {agree(chopped, stuck_s)}")
     print(f"model_agree_stuck_crossed = {agree(chopped, stuck_x)}")
+    visible = stuck_visible_mv(vvp, base, workdir, vres_v)
+    if visible is None:
+        print(f"stuck_visible: no offset up to {STUCK_STEPS * STUCK_STEP_V * 1e3:g} mV")
+    else:
+        print(f"stuck_visible_mv = {visible:g}")
     for name, bits in (("tr", bits_tr), ("model", chopped), ("stuck_straight", stuck_s),
                        ("stuck_crossed", stuck_x)):
         print(f"bits {name:<15} {''.join(map(str, bits))}")
