@@ -228,6 +228,38 @@ def test_model_ideal_defaults_reproduce_ideal_loop(vvp, tmp_path):
     assert 66.0 < s < 70.0  # architecture: 66 to 70 dB for the ideal loop
 
 
+def ideal_chopped(vos_v, count, nreset, first):
+    """CAL high, CHOP high: ota1's offset enters int1 as c * vos, c = first, -first, ... from
+    the first P2 after the release (clkgen: crossed, c = -1, in that P2)."""
+    u1 = u2 = 0.0
+    y, c, bits = -1.0, -first, []
+    for cycle in range(nreset + 1 + count):
+        if cycle > nreset:                                   # end of P2
+            c = -c
+            u1 = u1 + (-0.25 * y + 0.25 * c * vos_v / 0.4)
+        if cycle - nreset - 1 >= 0:
+            bits.append(1 if y > 0 else 0)
+        if cycle < nreset:                                   # end of P1
+            u1 = u2 = 0.0
+            y = -1.0
+        else:
+            u2 = u2 + (0.5 * u1 - 0.25 * y)
+            y = 1.0 if u2 >= 0.0 else -1.0
+    return bits
+
+
+def test_model_chopped_starts_crossed(vvp, tmp_path):
+    # 40 mV of ota1's offset, chopped: the first P2 after the release is crossed (c = -1)
+    pfile = tmp_path / "p.txt"
+    mp.write_params(pfile, {"vos_v": 0.04})
+    proc, bits = run_tb(vvp, tmp_path, f"+params={pfile}", "+cal=1", "+chop=1", "+amp=0",
+                        "+count=64", "+settle=0", "+reset=25")
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    got = [int(v) for v in bits.read_text().split()]
+    assert got == ideal_chopped(0.04, 64, 25, -1.0)
+    assert got != ideal_chopped(0.04, 64, 25, 1.0)   # the other phase is told apart
+
+
 def cal_ones(vvp, tmp_path, params: dict, trim: int) -> int:
     pfile = tmp_path / "p.txt"
     mp.write_params(pfile, params)

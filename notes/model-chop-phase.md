@@ -19,3 +19,7 @@ unchanged bit for bit (tb_tone at tt's parameters, 8192 decisions of the -6 dBFS
 at half-scale DC, old and new model, model), and the model bench gives 64.612 dB SNDR and
 72.37 dB dynamic range at tt as before (`signoff sim signoff/mindal.toml model --corner tt`);
 calbench 0 failures.
+
+Guard: tests/test_modelparams.py runs the model with 40 mV of ota1's offset, CAL and CHOP high,
+and compares its 64 decisions with the ideal equations with c = -1 in the first P2 after the
+release; the old model matches the other phase instead and fails it.
