@@ -378,7 +378,8 @@ The table lists each finding once, in the order of the reviews.
        +0.298 mV for the two phases in slow_cold sample 1 (mean -0.220 mV, the bench's figure),
        -1.933 mV in sample 15 (scratch, notes/chop-swap-settling.md)
      - high
-     - not applied: a chop rate the idle pattern cannot lock to (the chop state held two
-       cycles), or mirror-image drives for the two swaps; a later stage
+     - not applied: mirror-image drives for the two swaps (ideal ones in sample 15, scratch:
+       +0.425 mV with the loop's pattern, +0.412 mV with the holds: the phase term gone), or a
+       chop rate the idle pattern cannot lock to; a later stage
      - no row; signoff/pending (chop_idle_lock)
      - open

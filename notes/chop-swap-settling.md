@@ -123,8 +123,14 @@ first phase, -0.635 mV with the holds.
 Cause: a term that goes with u1 times the chop state: +-0.52 mV at u1 = +-50 mV in sample 1
 (ota1's offset 2.27 mV at the summing nodes) and about 1.3 mV in sample 15 (2.96 mV). It
 needs the two swap directions to differ (ota1's own waveform is the same at every swap of
-this pattern); the likely difference is the drive (the order of ICS, ICX against CS, CX at the
-swap to straight and at the swap to crossed), with ota1's mismatch. Not shown in this pass.
+this pattern); the difference is in the drive. Sample 15 with chop1 on ideal drives, mirror
+images at the two swaps (the output pair breaks 2 ns into P1, the input pair swaps 0.5 to
+2.5 ns later, the output pair makes at 3 to 4 ns; scratch): +0.425 mV with the loop's
+pattern and +0.412 mV with the holds. The term with the phase is gone; what is left changed
+sign. Exchanging ota1's inputs and outputs maps one swap onto the other with ota1's offset
+reversed, so with mirror-image drives the residual is even in ota1's offset; the part that
+goes with the offset (-0.096 of it over the 40 samples) and the term with the phase come from
+the drive's two swaps not being mirror images.
 
 What it means: chopping at fs/2 locks to the loop's idle pattern at fs/2, and the phase of
 the lock sets the sign of this term. The bench's offset_chopped (with the holds) reads the
