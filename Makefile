@@ -5,7 +5,7 @@
 #   make test    gm/ID tables, Python tests, then `signoff run` on each configuration in signoff/
 #   make demo    the main job: the whole modulator at typical on a half-scale input
 #   make latch   OTA latch margins over 40 mismatch samples at slow_cold and fast_hot (finding R10)
-#   make r1-count, make offset-sweep, make crossings, make cmp-offset: records outside CI
+#   make r1-count, offset-sweep, crossings, cmp-offset, offset-temp: records outside CI
 # Longer sweeps are separate targets; their results are recorded in doc/.
 
 HOSTPY  ?= python3
@@ -13,7 +13,7 @@ PYTHON  := build/venv/bin/python
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test venv gmid layout pytest signoff demo latch crossings cmp-offset offset-sweep r1-count lock clean
+.PHONY: all test venv gmid layout pytest signoff demo latch crossings cmp-offset offset-sweep offset-temp offset-temp-record r1-count lock clean
 
 all: test
 
@@ -122,6 +122,31 @@ offset-sweep:
 	  done | sort -n; } > build/records/offset_sweep_slow_cold.txt
 	@cat build/records/offset_sweep_slow_cold.txt
 	@! grep -q failed build/records/offset_sweep_slow_cold.txt
+
+# The offset against temperature (a record): the offset bench at ss 1.08 V and ff 1.32 V, each
+# at -40, 27 and 125 C (signoff/records/records.toml), on the samples 1 to OTSAMPLES (signoff
+# draws the first N seeds), one corner after another, 2 runs at once. Picked: sample 1 and the
+# two largest untrimmed offsets at slow_cold; each untrimmed, trimmed with the code found at
+# 27 C, and chopped (python/mindal/offsettemp.py). Record in build/records (doc/runs/ keeps a
+# copy), plot in doc/. OTSAMPLES = 27 reaches the largest of the 40 (sample 27, 4.57 mV at
+# slow_cold in the CI run of 89dca36); 6 x 27 runs of 100 to 250 s.
+OTCORNERS := slow_cold ss_room_low ss_hot_low ff_cold_high ff_room_high fast_hot
+OTSAMPLES ?= 27
+OTRUNS    := build/records/offset_temp
+offset-temp: layout
+	@mkdir -p $(OTRUNS)
+	@for c in $(OTCORNERS); do \
+	  echo "== offset at $$c, samples 1 to $(OTSAMPLES)"; \
+	  $(SIGNOFF) sim signoff/records/records.toml offset --corner $$c --samples $(OTSAMPLES) -j 2 \
+	    --out $(OTRUNS)/$$c > $(OTRUNS)/$$c.log 2>&1; \
+	  grep -E '^offset ' $(OTRUNS)/$$c.log || echo "no summary from signoff at $$c"; \
+	done
+	@$(MAKE) --no-print-directory offset-temp-record OTSAMPLES=$(OTSAMPLES)
+# The record and the plot again from the runs in $(OTRUNS), without simulating.
+offset-temp-record:
+	PYTHONPATH=python $(PYTHON) -m mindal.offsettemp --runs $(OTRUNS) --samples $(OTSAMPLES) \
+	  --out build/records/offset_temperature.txt
+	PYTHONPATH=python $(PYTHON) -m mindal.plots --offset-temp build/records/offset_temperature.txt --out doc
 
 clean:
 	rm -rf build

@@ -148,13 +148,51 @@ def loop_gain(runs: Path, out: Path) -> None:
     save(fig, out / "ota1_loop_gain.png")
 
 
+# ---- 5. Offset against temperature: untrimmed, trimmed at 27 C, chopped (make offset-temp) ----
+def offset_temperature(record: Path, out: Path) -> None:
+    if not record.is_file():
+        raise PlotError(f"missing record {record}")
+    rows = [line.split() for line in record.read_text().splitlines()
+            if line and not line.startswith("#")]
+    if not rows or any(len(r) != 11 for r in rows):
+        raise PlotError(f"garbled record {record}")
+    samples = list(dict.fromkeys(r[0] for r in rows))
+    fig, axes = plt.subplots(1, 2, figsize=(FIG_SIZE[0] * 1.3, FIG_SIZE[1] * 1.15), sharey=True)
+    kinds = ((5, "o-", "untrimmed"), (7, "s--", "trimmed at 27 C"), (8, "^:", "CHOP = 1, TRIM = 0"))
+    for ax, process, vdd in zip(axes, ("ss", "ff"), ("1.08", "1.32")):
+        for i, sample in enumerate(samples):
+            pts = [r for r in rows if r[0] == sample and r[1] == process]
+            for col, style, kind in kinds:
+                good = [(float(r[3]), float(r[col])) for r in pts if r[col] != "failed"]
+                ax.plot([g[0] for g in good], [g[1] for g in good], style, color=f"C{i}", ms=4,
+                        lw=0.8)
+        for lim in (1.5, -1.5):
+            ax.axhline(lim, color="k", ls="--", lw=0.6)
+        ax.set_xticks((-40, 27, 125))
+        ax.set_xlabel("temperature (C)")
+        ax.set_title(f"Offset against temperature, {process}, {vdd} V", fontsize=9)
+        ax.grid(True, lw=0.3)
+    axes[0].set_ylabel("input-referred offset (mV)")
+    keys = [plt.Line2D([], [], color=f"C{i}", lw=2, label=f"sample {s}")
+            for i, s in enumerate(samples)]
+    keys += [plt.Line2D([], [], color="k", ls=style[1:], marker=style[0], ms=4, lw=0.8, label=kind)
+             for _, style, kind in kinds]
+    axes[1].legend(handles=keys, fontsize=6, loc="center left", bbox_to_anchor=(1.02, 0.5))
+    save(fig, out / "offset_temperature.png")
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m mindal.plots")
     ap.add_argument("--runs", type=Path, default=Path("build/signoff/mindal/spec"))
     ap.add_argument("--out", type=Path, default=Path("doc"))
+    ap.add_argument("--offset-temp", type=Path, metavar="RECORD",
+                    help="draw only the offset against temperature, from make offset-temp's record")
     args = ap.parse_args(argv)
     try:
         args.out.mkdir(parents=True, exist_ok=True)
+        if args.offset_temp:
+            offset_temperature(args.offset_temp, args.out)
+            return 0
         for draw in (spectrum, sndr_levels, offsets, loop_gain):
             draw(args.runs, args.out)
     except (PlotError, sndr.BitstreamError, OSError, ValueError) as err:
