@@ -142,11 +142,23 @@ offset-temp: layout
 	  grep -E '^offset ' $(OTRUNS)/$$c.log || echo "no summary from signoff at $$c"; \
 	done
 	@$(MAKE) --no-print-directory offset-temp-record OTSAMPLES=$(OTSAMPLES)
-# The record and the plot again from the runs in $(OTRUNS), without simulating.
+# Where a picked sample's run stopped, its corner once more, 0.1 C inside -40..125 C (samples 1
+# to the largest such), then the record and the plot from the runs in $(OTRUNS).
 offset-temp-record:
+	@PYTHONPATH=python $(PYTHON) -m mindal.offsettemp --runs $(OTRUNS) --samples $(OTSAMPLES) \
+	  --reruns > $(OTRUNS)/reruns.txt
+	@while read c n t; do \
+	  echo "== offset at $$c, $$t C, samples 1 to $$n: a picked sample's run stopped"; \
+	  $(SIGNOFF) sim signoff/records/records.toml offset --corner $$c --samples $$n --at temp=$$t \
+	    -j 2 --out $(OTRUNS)/$$c.rerun < /dev/null > $(OTRUNS)/$$c.rerun.log 2>&1; \
+	  grep -E '^offset ' $(OTRUNS)/$$c.rerun.log || echo "no summary from signoff at $$c"; \
+	done < $(OTRUNS)/reruns.txt
+	@st=0; \
 	PYTHONPATH=python $(PYTHON) -m mindal.offsettemp --runs $(OTRUNS) --samples $(OTSAMPLES) \
-	  --out build/records/offset_temperature.txt
-	PYTHONPATH=python $(PYTHON) -m mindal.plots --offset-temp build/records/offset_temperature.txt --out doc
+	  --out build/records/offset_temperature.txt || st=1; \
+	PYTHONPATH=python $(PYTHON) -m mindal.plots --offset-temp build/records/offset_temperature.txt \
+	  --out doc || st=1; \
+	exit $$st
 
 clean:
 	rm -rf build

@@ -58,3 +58,17 @@ def test_record_run_without_figures_fails(tmp_path, bad):
     assert failures == 1
     ff = [l.split() for l in lines if l.split()[0] == "3" and l.split()[1] == "ff"]
     assert all(r[6] == "failed" and r[7] == "failed" for r in ff)
+
+
+def test_rerun_listed_once_then_read(tmp_path):
+    all_runs(tmp_path, skip=("ff_room_high", 3), bad="")
+    assert ot.reruns(tmp_path, 4) == ["ff_room_high 3 27.1"]
+    d = tmp_path / "ff_room_high.rerun" / "spec" / "offset" / "ff_room_high_temp_27.1_sample_3"
+    d.mkdir(parents=True)
+    (d / "command.log").write_text("offset_mv = 3.1\nw1_mv = 1.2\nw2_mv = 1.15\nw4_mv = 1.12\n"
+                                   "w8_mv = 1.1\noffset_chop_mv = -0.3\ncode = -2\nresidual_mv = 0.8\n")
+    assert ot.reruns(tmp_path, 4) == []
+    chosen, missing, lines, failures = ot.record(tmp_path, 4)
+    assert failures == 0
+    row = [l.split() for l in lines if l.split()[:2] == ["3", "ff"]][1]
+    assert row[3:5] == ["27.1", "ff_room_high"]

@@ -25,6 +25,7 @@ FAILED    = "failed"
 COLUMNS   = ("sample", "process", "vdd_v", "temp_c", "corner", "offset_mv", "code_27",
              "trimmed_mv", "offset_chop_mv", "code", "residual_mv")
 WIDTHS    = (8, 7, 5, 6, 12, 9, 7, 10, 14, 6, 11)
+RERUN_DT  = 0.1               # C: a picked run that stopped runs once more so far inside -40..125
 
 
 def run_figures(runs: Path, corner: str, sample: int) -> dict:
@@ -34,6 +35,39 @@ def run_figures(runs: Path, corner: str, sample: int) -> dict:
         return modelparams.read_figures(log.read_text(), FIGURES)
     except (OSError, modelparams.ExtractionError):
         return {}
+
+
+def rerun_temp(temp: float) -> str:
+    """-39.9, 27.1 or 124.9 C: the corner's temperature moved RERUN_DT inside the range."""
+    return f"{temp + RERUN_DT if temp <= ROOM else temp - RERUN_DT:g}"
+
+
+def figures_at(runs: Path, corner: str, temp: float, sample: int) -> tuple:
+    """A sample's figures at a corner and the temperature of their run: the corner's own run,
+    or where it printed not all of them, its rerun at rerun_temp; ({}, temp) if neither."""
+    fig = run_figures(runs, corner, sample)
+    if fig:
+        return fig, f"{temp:g}"
+    t = rerun_temp(temp)
+    log = (runs / f"{corner}.rerun" / "spec" / "offset" / f"{corner}_temp_{t}_sample_{sample}"
+           / "command.log")
+    try:
+        return modelparams.read_figures(log.read_text(), FIGURES), t
+    except (OSError, modelparams.ExtractionError):
+        return {}, f"{temp:g}"
+
+
+def reruns(runs: Path, samples: int) -> list:
+    """'corner samples temp' of each corner where a picked sample printed no figures and that
+    has no rerun yet: samples 1 to the largest such (at least 2, signoff's least)."""
+    chosen, _ = picks(runs, samples)
+    out = []
+    for _, _, corners in PROCESSES:
+        for temp, corner in zip(TEMPS, corners):
+            bad = [s for s in chosen if not run_figures(runs, corner, s)]
+            if bad and not (runs / f"{corner}.rerun").exists():
+                out.append(f"{corner} {max(2, max(bad))} {rerun_temp(temp)}")
+    return out
 
 
 def circuit_commit() -> str:
@@ -81,14 +115,14 @@ def record(runs: Path, samples: int) -> tuple:
     lines, failures = [], 0
     for s in chosen:
         for process, vdd, corners in PROCESSES:
-            room = run_figures(runs, corners[TEMPS.index(ROOM)], s)
+            room, _ = figures_at(runs, corners[TEMPS.index(ROOM)], ROOM, s)
             code27 = int(room["code"]) if room else None
             for temp, corner in zip(TEMPS, corners):
-                fig = run_figures(runs, corner, s)
+                fig, at = figures_at(runs, corner, temp, s)
                 if not fig:
                     failures += 1
                 trimmed = vtrim_mv(code27, fig) + fig["offset_mv"] if fig and room else None
-                cells = [str(s), process, f"{vdd:.2f}", f"{temp}", corner,
+                cells = [str(s), process, f"{vdd:.2f}", at, corner,
                          fmt(fig.get("offset_mv"), ".4f"), fmt(code27, "d"), fmt(trimmed, ".4f"),
                          fmt(fig.get("offset_chop_mv"), ".4f"),
                          fmt(int(fig["code"]) if fig else None, "d"),
@@ -114,7 +148,9 @@ def header(runs: Path, samples: int, chosen: list, missing: list) -> list:
         "# offset_mv: untrimmed. code_27: the code the search finds at 27 C (27 C offset and weights);",
         "# trimmed_mv = offset_mv + vtrim(code_27, this run's weights): that code held after DONE.",
         "# offset_chop_mv: CHOP = 1, TRIM = 0. code, residual_mv: the search at this corner.",
-        "# A run that printed not all of its figures reads 'failed'.",
+        "# A picked sample's run that stopped (printed not all of its figures) is run once more,",
+        f"# its corner {RERUN_DT:g} C inside -40..125 C (--at temp; other time steps): temp_c says so.",
+        "# What has no figures reads 'failed'.",
         "#" + " ".join(c.rjust(w) for c, w in zip(COLUMNS, WIDTHS))[1:],
     ]
 
@@ -124,7 +160,12 @@ def main(argv=None) -> int:
     ap.add_argument("--runs", type=Path, default=Path("build/records/offset_temp"))
     ap.add_argument("--samples", type=int, required=True, help="samples 1 to N were run")
     ap.add_argument("--out", type=Path, default=Path("build/records/offset_temperature.txt"))
+    ap.add_argument("--reruns", action="store_true", help="print the corners to run once more")
     args = ap.parse_args(argv)
+    if args.reruns:
+        for line in reruns(args.runs, args.samples):
+            print(line)
+        return 0
     chosen, missing, lines, failures = record(args.runs, args.samples)
     text = "\n".join(header(args.runs, args.samples, chosen, missing) + lines) + "\n"
     args.out.parent.mkdir(parents=True, exist_ok=True)
