@@ -319,6 +319,12 @@ The curves are drawn by python/mindal/plots.py from the folders of the CI run of
    after the start-up search (model, with each sample's offset and trim weights) and with
    CHOP = 1 and TRIM = 0 (transistors), CI run of 89dca36.
 
+.. figure:: offset_temperature.png
+
+   Offset against temperature of samples 1, 15 and 16 at ss, 1.08 V and ff, 1.32 V: untrimmed
+   and with CHOP = 1, TRIM = 0 (transistors), and trimmed with the code found at 27 C, held
+   (search on the model); make offset-temp OTSAMPLES=16, doc/runs/offset_temperature.txt.
+
 .. figure:: ota1_loop_gain.png
 
    ota1 loop gain in its integrating-phase network, extracted layout, three corners.

@@ -170,9 +170,10 @@ def offset_temperature(record: Path, out: Path) -> None:
             ax.axhline(lim, color="k", ls="--", lw=0.6)
         ax.set_xticks((-40, 27, 125))
         ax.set_xlabel("temperature (C)")
-        ax.set_title(f"Offset against temperature, {process}, {vdd} V", fontsize=9)
+        ax.set_title(f"{process}, {vdd} V", fontsize=9)
         ax.grid(True, lw=0.3)
     axes[0].set_ylabel("input-referred offset (mV)")
+    fig.suptitle("Offset against temperature, 3 mismatch samples", fontsize=9)
     keys = [plt.Line2D([], [], color=f"C{i}", lw=2, label=f"sample {s}")
             for i, s in enumerate(samples)]
     keys += [plt.Line2D([], [], color="k", ls=style[1:], marker=style[0], ms=4, lw=0.8, label=kind)
