@@ -134,7 +134,7 @@ OTCORNERS := slow_cold ss_room_low ss_hot_low ff_cold_high ff_room_high fast_hot
 OTSAMPLES ?= 27
 OTRUNS    := build/records/offset_temp
 offset-temp: layout
-	@mkdir -p $(OTRUNS)
+	@mkdir -p $(OTRUNS); rm -rf $(OTRUNS)/*.rerun $(OTRUNS)/*.rerun.log
 	@for c in $(OTCORNERS); do \
 	  echo "== offset at $$c, samples 1 to $(OTSAMPLES)"; \
 	  $(SIGNOFF) sim signoff/records/records.toml offset --corner $$c --samples $(OTSAMPLES) -j 2 \
