@@ -262,13 +262,24 @@ clkgen_ichop_*). The start-up logic searches the trim code in the mode it latche
 searched in one mode is wrong in the other by up to the whole untrimmed offset, since the
 trim DAC injects on int1's side of the chopper (design review M1).
 
-Chopped offset (offset bench, CHOP = 1 and TRIM = 0 after a 2-cycle RST, drift of u1 from
-the end of one crossed P2 to the next; transistors, CI run of 89dca36, 40 samples at
-slow_cold): -0.36 mV mean, 0.19 mV spread, 0.90 mV worst, 4 of 40 within the own row's
-0.15 mV, against up to 4.57 mV straight. At each swap u1 steps by 0.73 to 1.02 of twice the
-straight offset (1 + Cp/Cint1 included) in the 26 samples whose offset exceeds 1 mV. Both rows
-are open (section 11). chop1 costs ota1 1.4 / 3.4 / 1.3 deg of phase margin at tt / slow_cold
-/ fast_hot (ota1_loop with and without chop1, extracted ota1, sim), within the plan's 5 deg;
+Chopped offset (offset bench, CHOP = 1 and TRIM = 0 after RST over two P2s, drift of u1 over
+two chop periods with the bench's y held once in each, so that u1 averages 0 as in the loop at
+zero input; transistors, CI run of CIHASH, 40 samples at slow_cold): -0.02 mV mean, 0.19 mV
+spread, 0.64 mV worst (sample 15), 25 of 40 within the own row's 0.15 mV, against up to
+4.57 mV straight. The residual goes with ota1's offset (-0.096 of it, correlation -0.82),
+which the circuit's symmetry allows only where the chop drive's swap to straight and swap to
+crossed differ; with ideal mirror-image drives sample 15 reads +0.41 mV (scratch). Of the switches on int1's side, int1's
+add +0.06 to +0.09 mV, the trim DAC's +-0.05 and chop1's +-0.013 (slow_cold samples 1 and 2,
+the others ideal; notes/chop-residual-terms.md). At zero input the loop's idle pattern (y = 1,
+0) locks to the chop state, both at fs/2, and the same drive asymmetry then adds a term whose
+sign follows the phase of the lock: -0.74 and +0.30 mV for the two phases in sample 1, -1.93 mV
+in sample 15 (scratch; design review N10): the chopped mode is not fit for a coulomb counter's
+zero-current reading until the drive is made symmetric (section 11). At each swap the summing
+nodes step by twice ota1's offset within 1 +- 10 % in every sample (worst deviation 0.076;
+row chop_swap); the drift's straight offset reads that offset times about 1.18, as the trim
+DAC's plates read it too (design review N9). chop1 costs ota1 1.4 / 3.4 / 1.3 deg of phase
+margin at tt / slow_cold / fast_hot (ota1_loop with and without chop1, extracted ota1, sim),
+within the plan's 5 deg;
 crossed, the margin is the same (row ota1_pm_crossed). The chop drive adds 0.15 uW to clkgen
 at tt (clkgen bench, CHOP = 1 against 0, sim).
 
