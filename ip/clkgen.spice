@@ -45,24 +45,27 @@ XM24P  P2DB  P2D   VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; phase driver
 XM24N  P2DB  P2D   VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
 
 * ---- y-gated DAC drives (20 fF each) ----
-* PxDYB = NAND(PxD, Y): the Y device at the foot is shared (P1D and P2D never overlap)
-XMG0N  NG    Y     VSS VSS sg13_lv_nmos w=0.6u  l=0.13u ; shared foot, as a series NAND device
+* PxDYB = NAND(PxD, Y): each gate has its own Y device at the foot; a foot shared by the
+* P1D and P2D gates tied both stacks to one node (notes/sim-timestep-whole-loop.md, fifth pass)
 XMG1P  P1DYB P1D   VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; NAND: parallel PMOS
 XMG2P  P1DYB Y     VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
-XMG1N  P1DYB P1D   NG  VSS sg13_lv_nmos w=0.6u  l=0.13u ; series pair twice as wide
+XMG1N  P1DYB P1D   NG1 VSS sg13_lv_nmos w=0.6u  l=0.13u ; series pair twice as wide
+XMG0N  NG1   Y     VSS VSS sg13_lv_nmos w=0.6u  l=0.13u ; Y at the foot: PxD is the late input
 XMG3P  P2DYB P2D   VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
 XMG4P  P2DYB Y     VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
-XMG3N  P2DYB P2D   NG  VSS sg13_lv_nmos w=0.6u  l=0.13u
+XMG3N  P2DYB P2D   NG2 VSS sg13_lv_nmos w=0.6u  l=0.13u
+XMG7N  NG2   Y     VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
 XMG5P  P1DY  P1DYB VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; 0.4 ns edge into 20 fF
 XMG5N  P1DY  P1DYB VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
 XMG6P  P2DY  P2DYB VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
 XMG6N  P2DY  P2DYB VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
-* PxDN = NOR(PxDB, Y): the Y device at the head is shared; no inverted Y is needed
-XMH0P  NH    Y     VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; shared head, as a series NOR device
-XMH1P  P1DN  P1DB  NH  VDD sg13_lv_pmos w=1.2u  l=0.13u ; series PMOS twice as wide
+* PxDN = NOR(PxDB, Y): each gate has its own Y device at the head; no inverted Y is needed
+XMH0P  NH1   Y     VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ; Y at the head: PxDB is the late input
+XMH1P  P1DN  P1DB  NH1 VDD sg13_lv_pmos w=1.2u  l=0.13u ; series PMOS twice as wide
 XMH1N  P1DN  P1DB  VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ; parallel NMOS
 XMH2N  P1DN  Y     VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
-XMH3P  P2DN  P2DB  NH  VDD sg13_lv_pmos w=1.2u  l=0.13u
+XMH7P  NH2   Y     VDD VDD sg13_lv_pmos w=1.2u  l=0.13u
+XMH3P  P2DN  P2DB  NH2 VDD sg13_lv_pmos w=1.2u  l=0.13u
 XMH3N  P2DN  P2DB  VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
 XMH4N  P2DN  Y     VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
 XMH5P  P1DNB P1DN  VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ; 0.4 ns edge into 20 fF
