@@ -47,6 +47,14 @@ XDUT vdd 0 inp inn vrefp vrefn vcm vcmi ibias clk rst cal chop trim0 trim1 trim2
 + trim4 dout mindal
 * DOUT drives about 100 fF of wiring to the counter.
 CDOUT dout 0 100f
+* ---- Step bound at P1D's rise (notes/sim-timestep-whole-loop.md, fifth pass) ----
+* Bench apparatus on a node of its own: a corner every 1 ns from 6 to 20 ns after each CLK
+* rise. ngspice lands on each corner and starts the next step at a tenth, so no step there
+* grows to the 0.9 to 1.1 ns that carried DA1's slow ramp through P1D's rise and the gates it
+* drives in one solve, and diverged at trtol 3 (0.76 ns at most, scratch, tt).
+VSTEP step 0 pwl(0 0 6n 0 7n 1m 8n 0 9n 1m 10n 0 11n 1m 12n 0 13n 1m
++ 14n 0 15n 1m 16n 0 17n 1m 18n 0 19n 1m 20n 0 {tclk} 0) r=0 td={tclk/4}
+RSTEP step 0 1k
 .save v(dout) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.x2p) v(xdut.x2n)
 + i(vsup) i(vrefp_s) i(vrefn_s) i(vcm_s) i(vcmi_s) v(vdd_src) v(vrefp_s) v(vrefn_s) v(vcm_s) v(vcmi_s)
 .tran 20n 308.3u uic

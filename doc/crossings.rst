@@ -74,28 +74,31 @@ commit 1cd3185).
 >= 2, drive overlap 0, power <= 6 uW at tt; the chop drive's break >= 1 ns, edges inside P1,
 the input chopper's pair below 0.5 V together and making before the output chopper)
 
-The clkgen of stage 4 (88 MOS: the DB delay chains removed, the chop drive and the input
-chopper's pair added), `signoff sim signoff/records/records.toml clkgen --corner C`,
-schematic, rerun for this record after commit 89dca36:
+The clkgen of stage 4 (92 MOS: the DB delay chains removed, the chop drive and the input
+chopper's pair added, each y-gated gate with its own Y device), `signoff sim
+signoff/records/records.toml clkgen --corner C`, schematic, rerun for this record after commit
+ba20ec5:
 
 ================  =======  =======  =======  ========  =====  =====  ======  ======  ========
 corner            non-ov.  P1-P1D   P1D-P2D  strobe-Y  ratio  power  chop    chop    ICS/ICX
                   ns       ns       ns       ns               uW     break   early   ahead
                                                                      ns      ns      ns
 ================  =======  =======  =======  ========  =====  =====  ======  ======  ========
-ff_hot_low        7.19     6.86     9.77     1.25      7.82   1.32   3.73    0.54    3.93
-ss_hot_low        9.28     8.63     12.49    2.17      5.77   1.08   5.78    1.00    6.17
-ff_cold_high      3.63     3.41     5.26     0.81      6.49   1.49   1.79    0.37    1.96
-ss_passives_bcs   6.02     5.44     8.73     2.26      3.87   0.93   2.67    1.01    2.99
-ff_passives_wcs   6.09     5.82     7.99     0.99      8.05   2.34   3.56    0.37    3.83
+ff_hot_low        7.19     6.86     9.77     1.27      7.70   1.32   3.73    0.54    3.93
+ss_hot_low        9.28     8.63     12.49    2.19      5.69   1.08   5.78    1.00    6.17
+ff_cold_high      3.63     3.41     5.26     0.82      6.39   1.49   1.79    0.37    1.96
+ss_passives_bcs   6.02     5.44     8.73     2.28      3.83   0.93   2.67    1.01    2.99
+ff_passives_wcs   6.08     5.82     7.99     1.01      7.93   2.35   3.56    0.38    3.83
 ================  =======  =======  =======  ========  =====  =====  ======  ======  ========
 
 The y-gated drives never overlapped (0 ns at every crossing); no timing measure failed; the
-input chopper's gates were at most 0.28 V together. The stage 3 clkgen (100 MOS, commit
-d229b73) gave non-overlap 8.42 / 10.69 / 4.45 / 7.28 / 6.91 ns and ratio 9.14 / 6.82 / 7.07 /
-3.99 / 9.66 at the same crossings; the thinnest margins now are the non-overlap at
-ff_cold_high (3.63 ns against 3) and the chop drive's early edge (0.37 ns after P2D has
-fallen, at ff).
+input chopper's gates were at most 0.29 V together. Against the 90-MOS clkgen with one Y
+device shared by the P1D and P2D gates (commit 89dca36), Y drives two gates more: the
+strobe-to-Y time is 0.01 to 0.02 ns longer and the window ratio 1 to 2 % lower; the other
+columns agree within 0.01. The stage 3 clkgen (100 MOS, commit d229b73) gave non-overlap 8.42 /
+10.69 / 4.45 / 7.28 / 6.91 ns and ratio 9.14 / 6.82 / 7.07 / 3.99 / 9.66 at the same crossings;
+the thinnest margins now are the non-overlap at ff_cold_high (3.63 ns against 3) and the chop
+drive's early edge (0.37 ns after P2D has fallen, at ff).
 
 2.4 comparator (0 errors at +-1 mV after -+100 mV; Y held through the next precharge)
 

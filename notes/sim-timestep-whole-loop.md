@@ -221,8 +221,8 @@ at 33.26 us and at fast_hot at 49.26 us, each 5 to 6 ns after a CLK edge, inside
 breakpoint window: short steps near the strobe do not prevent the divergence. Not taken; the
 benches keep their tolerances. trap and KLU save 0 to 2 %.
 
-With the stage 4 clkgen (88 MOS, chop drive in, CHOP = 0) the mean bench at trtol 3 stopped at
-tt at 162.26 us (the 84-MOS first cut: ran through, 950 s) and at 192.26 us (88 MOS, sim and
+With the stage 4 clkgen (90 MOS, chop drive in, CHOP = 0) the mean bench at trtol 3 stopped at
+tt at 162.26 us (the 84-MOS first cut: ran through, 950 s) and at 192.26 us (90 MOS, sim and
 the clean-clone CI run of 89dca36), at fast_hot at 182.26 us (CI), each 12 ns after a CLK rise,
 where P1D rises (the comparator's precharge and int2's y-gated drives); slow_cold ran through.
 trtol 2.5 stopped at tt at 38.26 us, at the same point of a cycle (scratch copy). The mean and
@@ -230,3 +230,90 @@ startup benches now rerun once from 0 s at the configuration's trtol 1 after a s
 reruns); the rerun costs the stopped part plus a run about 1.4 times longer. The cause in the
 circuit, if any, is not found: the new y-gating shares one Y device between the P1D and P2D
 gates, which leaves a node floating when Y is low; not tried without it.
+
+## Fifth pass: the stop at P1D's rise; own Y devices and a step bound (stage 4, M2)
+
+Runs: `signoff sim signoff/mindal.toml mean --corner C` (the full 308 us, trtol 3, schematic
+with ota1 extracted), CPU seconds from `/usr/bin/time -v` of the whole command (transistors and
+model); scratch copies of the mean deck (first 40 to 200 us, every node saved near the end,
+CPU from `time`). The clkgen of stage 4 has 90 MOS (records before this pass said 88).
+
+Seen at the last accepted point of each stop (scratch, tt at trtol 2.5 at 38.2622 us with the
+committed clkgen; fast_hot at trtol 3 at 120.263 us with the one below): every node sits at its
+rail except DA1's two delay nodes. SA12, kicked above VDD by P1B's edge (1.27 V at tt, 1.40 V at
+fast_hot), has ramped down for 4 to 5 ns to 1.0 to 1.1 V, just short of the P1D driver's
+threshold; over that quiet ramp the steps have grown to 0.9 to 1.1 ns. The next step, as long,
+must take SA12 through the driver's threshold and raise P1D, drop P1DB (the comparator's
+precharge), switch one y-gated pair and int1's and int2's P1D switches in one solve: the
+divergence of the first pass, with NaN on every cut after it. Where a run went on at the same
+point (the other circuit), that attempt was rejected without NaN and the next accepted step was
+an eighth of it (0.11 to 0.14 ns).
+
+The shared Y devices (scratch at tt, the cycle before the stop): with Y high the shared head
+NH of the two NOR gates was pulled to 0.23 V through the P2D gate's stack in P2 (to P2DN = 0),
+kicked to 0.49 V when P2DB rose, and floated there with its three PMOS off when the P1D gate
+switched; with Y low the shared foot NG floated at 0.95 to 0.99 V, charged through both NAND
+stacks. The P1D gate's edge met the charge that the P2D gate had left. Changed: each of the
+four gates has its own Y device (NAND feet NG1, NG2; NOR heads NH1, NH2), 92 MOS; each stack
+node now floats only in its own gate's off state, as in any two-input gate and in the stage 3
+gating (one Y or !Y device in each of four NANDs). Y drives two gates more (1.8 um of gate);
+the clkgen rows are met at tt, slow_cold, fast_hot and the five crossings (crossings record,
+section 2.3). Against the shared devices (clkgen bench, both circuits run here): window ratio
+6.07 / 3.70 / 8.51 to 5.99 / 3.66 / 8.38 at tt / slow_cold / fast_hot (strobe-to-Y 0.01 to
+0.02 ns longer), input-chopper overlap at tt 0.34 to 0.24 V, power at fast_hot 2.107 to
+2.110 uW; every other row within 0.001.
+
+| run (trtol) | shared Y (90 MOS) | own Y devices (92 MOS) |
+|---|---|---|
+| scratch, tt, 2.5 | stopped at 38.26 us (127 s) | 40 us through (131 s); to 200 us: stopped at 57.26 us |
+| mean, tt, 3 | stopped at 192.26 us, rerun at trtol 1 | through, reruns 0: 193 ones, 0.78 %FS, 24.17 uW; 1,045 s |
+| mean, slow_cold, 3 | through | through, reruns 0: 192 ones, 0 %FS, 22.11 uW; 977 s |
+| mean, fast_hot, 3 | stopped at 182.26 us (CI) | stopped at 120.263 us; its rerun at trtol 1 ended by hand for the runs below |
+| scratch, fast_hot, 3, to 121 us | through (376 s) | stopped at 120.263 us (368 s) |
+| startup, tt / slow_cold / fast_hot, 3 | through | through, reruns 0: 12.2 / 2.2 / 16.2 us; 138 / 126 / 140 s |
+
+So the own Y devices do not remove the cause: they move the stops, as any change does (at tt
+at trtol 2.5 from 38.26 to 57.26 us; at fast_hot from 182.26 to 120.263 us, a point the old
+circuit runs through). The run-through at tt and slow_cold is the luck of this circuit at these
+corners and will move with the next change to any block in the loop. The cause is the solver's
+(first pass) on the long step that the delay chain's quiet ramp lets grow just before the phase
+with the largest fan-out; the same shape was in the stage 3 generator (its L = 2.5u stages
+before a restorer), which ran through. A scratch copy with 1 MOhm from each of the clkgen's ten
+stack nodes to its rail (diagnostic only) ran fast_hot past 120.263 us (401 s), which tells as
+little.
+
+Trap found on the way: `.tran 20n T TSTART` with T - TSTART under 1 us shortens ngspice's
+default maximum step, (T - TSTART)/50, below the bench's 20 ns; a scratch copy saving only its
+last 0.4 us (8 ns maximum step) ran past the fast_hot stop that the same copy with a 1 us window
+repeats. Scratch copies keep T - TSTART at 1 us or more.
+
+Then a bound on the step where the stops fall, in the mean bench (bench apparatus, a source on
+a node of its own): a corner every 1 ns from 6 to 20 ns after each CLK rise. ngspice lands on
+each corner and starts the next step at a tenth, so the steps there stay under the 0.9 to
+1.1 ns that diverged. Scratch, own Y devices, corners 6 to 18 ns: tt at trtol 2.5 ran 80 us
+through (the stop at 57.26 us gone; longest step in the window 0.76 ns) at 3.07 s per
+simulated us against 3.02 without; fast_hot at trtol 3 ran past 120.263 us, 367 s against
+368 s. The fourth pass's breakpoints (0.5 ns, with chgtol 1e-12) did not prevent stops at the
+strobe, where the StrongARM regenerates within tens of ps; at P1D's rise no latch
+regenerates, a chain of gates switches, which steps under 1 ns resolve.
+
+| full mean bench, own Y devices, with the step bound (trtol 3) | result | CPU |
+|---|---|---|
+| tt | through, reruns 0: 193 ones, 0.78 %FS, 24.17 uW | 959 s |
+| slow_cold | through, reruns 0: 192 ones, 0 %FS, 22.11 uW | 881 s |
+| fast_hot | through, reruns 0: 193 ones, 0.78 %FS, 27.11 uW | 985 s |
+
+The figures are those of the trtol 1 rerun of 89dca36 at tt (193, 0.78 %FS, 24.17 uW) and of
+its CI run at slow_cold and fast_hot (error 0 and 0.78 %FS). The startup bench keeps its
+tolerance without the bound (it ran through at the three corners above).
+
+Side by side (the record of stage 4's cost), each time with a second clone of the stage 3
+commit 9c50c38 started at the same moment on the shared machine: the mean bench at tt took
+1,044.7 CPU s against 1,327.2 s without the step bound, 958.9 against 1,217.6 s with it: 0.79
+both times, against the aim of 0.8.
+
+What stands: clkgen's own Y devices (a node no longer shared by the P1D and P2D gates; not the
+cure) and the mean bench's step bound at P1D's rise, which keeps the steps there under the
+length that diverged; the one rerun at trtol 1 after a stop stays as the fallback. Not
+removed: the divergence itself (first pass), which a later change can move to another edge
+(the strobe, where short steps did not help in the fourth pass).
