@@ -104,7 +104,7 @@ r1-count: layout venv
 # the model and against a chopper stuck in either state (design review M5). Outside CI; records
 # in build/records (doc/runs/ keeps a copy). --samples N draws samples 1 to N: the runs of the
 # others print that they ran nothing. At most 2 runs at once.
-CHOP64_SAMPLE  ?= 27
+CHOP64_SAMPLE  ?= 20
 CHOP64_CORNERS ?= slow_cold ff_cold_high
 CHOP64RUN      := build/signoff/records.sim.chop64/spec/chop64
 chop64: layout venv

@@ -314,7 +314,7 @@ The table lists each finding once, in the order of the reviews.
      - medium
      - not applied: int1's summing-node switches keep 0.5u/0.13u and get no dummies; the
        per-term runs put the largest part elsewhere (notes/chop-residual-terms.md)
-     - each group ideal in turn, slow_cold samples 1 and 2 (scratch): chop1 +0.013 / -0.013 mV,
+     - each group ideal in turn, slow_cold samples 1 and 2 (scratch, circuit of 7b45caf): chop1 +0.013 / -0.013 mV,
        int1 +0.092 / +0.062 mV, trim DAC -0.045 / +0.049 mV, the rest -0.154 / +0.060 mV;
        offset_chopped over 40 samples at slow_cold: mean -0.02 mV, spread 0.19 mV, worst
        0.64 mV, 25 of 40 within 0.15 mV, going with ota1's offset (-0.096 of vos_x, correlation
@@ -376,7 +376,7 @@ The table lists each finding once, in the order of the reviews.
      - at zero input y runs 1, 0, 1, 0 in step with the chop state; a term with u1 times the
        chop state then reads as offset, its sign set by the phase of the lock: -0.738 and
        +0.298 mV for the two phases in slow_cold sample 1 (mean -0.220 mV, the bench's figure),
-       -1.933 mV in sample 15 (scratch, notes/chop-swap-settling.md)
+       -1.933 mV in sample 15 (scratch, circuit of 7b45caf, notes/chop-swap-settling.md)
      - high
      - not applied: mirror-image drives for the two swaps (ideal ones in sample 15, scratch:
        +0.425 mV with the loop's pattern, +0.412 mV with the holds: the phase term gone), or a

@@ -3,8 +3,8 @@
 Design review M4 budgets the chopped residual as the root-sum of int1's summing-node switches,
 the trim DAC's and chop1's. Each share below comes from a run with the other two groups ideal.
 
-Runs: scratch copies of the offset deck, slow_cold samples 1 and 2 (schematic with ota1
-extracted), the chopped window of two chop periods with u1 averaging 0 (the third pass of
+Runs: scratch copies of the offset deck, slow_cold samples 1 and 2 of the circuit of 7b45caf
+(schematic with ota1 extracted; clkgen's later two Y devices move the draws of these seeds), the chopped window of two chop periods with u1 averaging 0 (the third pass of
 notes/chop-swap-settling.md; this set had y's holds one cycle later than the bench as built,
 so each figure carries the window's edge term of about +0.07 mV). An ideal switch here: the
 MOS stays in place with its gate at VSS (so the sample's mismatch draws and its junctions stay

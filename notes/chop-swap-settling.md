@@ -56,6 +56,10 @@ chopper's break or the swaps' unequal size in this bench, before mismatch: the n
 
 ## Third pass: the bench's y is locked to the chop state
 
+Sample numbers in this pass and the two sections after it are those of the circuit of
+7b45caf: clkgen's two added Y devices (ba20ec5) come before ota1 in the netlists and move
+every later mismatch draw, so the same seeds draw other samples since.
+
 Seen: in tt sample 1 (scratch copies of the offset deck of dd81352, schematic with ota1
 extracted) the chopped figure read -0.179 mV, and +0.319 mV with the bench's y one cycle later
 (its flip-flop's reset released at 3 us): 0.50 mV apart. The straight offset moved too, from
