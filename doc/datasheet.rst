@@ -185,7 +185,7 @@ Mismatch rows take 40 fixed-seed samples at slow_cold.
 
 The table gives every row of the specification and the project's own rows with the figure at
 each corner (for mismatch rows the worst of the samples), from the clean-clone CI run of commit
-89dca36 (`signoff run signoff/mindal.toml`; ota1 extracted, the other blocks schematic, chop1
+cf5eed4 (`signoff run signoff/mindal.toml`; ota1 extracted, the other blocks schematic, chop1
 straight with CHOP = 0 for every row of the specification). The
 row's text says whether its figure comes from transistors or from the model. Where a row was not
 measured, the reason stands in section 11.
@@ -226,7 +226,7 @@ RST high holds both summing nodes of each integrator at VCMI and shorts its outp
 so each Cint keeps its common-mode charge (VCM - VCMI) and loses its difference.
 
 Within each 1 us cycle, measured on the schematic by the clkgen bench (rows clkgen_* of
-section 5): P1 and P2 never overlap (5.4 to 6.2 ns at the three corners, CI run of 89dca36;
+section 5): P1 and P2 never overlap (5.4 to 6.2 ns at the three corners, CI run of cf5eed4;
 3.63 ns at ff, 1.32 V, -40 C, the crossings record doc/crossings.rst); P1D and P2D open about 5 ns after P1 and P2 (bottom-plate sampling);
 the comparator strobes u2 when P1D falls, and DOUT settles before P2D rises. The first
 integrator settles its step within the 420 ns left of a half period (row ota1_settling, from
@@ -264,24 +264,35 @@ trim DAC injects on int1's side of the chopper (design review M1).
 
 Chopped offset (offset bench, CHOP = 1 and TRIM = 0 after RST over two P2s, drift of u1 over
 two chop periods with the bench's y held once in each, so that u1 averages 0 as in the loop at
-zero input; transistors, CI run of CIHASH, 40 samples at slow_cold): -0.02 mV mean, 0.19 mV
-spread, 0.64 mV worst (sample 15), 25 of 40 within the own row's 0.15 mV, against up to
-4.57 mV straight. The residual goes with ota1's offset (-0.096 of it, correlation -0.82),
+zero input; transistors, CI run of cf5eed4, 40 samples at slow_cold): -0.07 mV mean, 0.13 mV
+spread, 0.39 mV worst (sample 20), 31 of 40 within the own row's 0.15 mV, against up to
+4.05 mV straight. The residual goes with ota1's offset (-0.083 of it, correlation -0.82),
 which the circuit's symmetry allows only where the chop drive's swap to straight and swap to
-crossed differ; with ideal mirror-image drives sample 15 reads +0.41 mV (scratch). Of the switches on int1's side, int1's
-add +0.06 to +0.09 mV, the trim DAC's +-0.05 and chop1's +-0.013 (slow_cold samples 1 and 2,
-the others ideal; notes/chop-residual-terms.md). At zero input the loop's idle pattern (y = 1,
+crossed differ; with ideal mirror-image drives one sample read +0.41 mV against -0.64 mV
+(scratch, circuit of 7b45caf, whose draws differ from those of section 5). Of the switches on int1's side, int1's
+add +0.06 to +0.09 mV, the trim DAC's +-0.05 and chop1's +-0.013 (two samples, the others
+ideal; scratch, circuit of 7b45caf; notes/chop-residual-terms.md). At zero input the loop's idle pattern (y = 1,
 0) locks to the chop state, both at fs/2, and the same drive asymmetry then adds a term whose
-sign follows the phase of the lock: -0.74 and +0.30 mV for the two phases in sample 1, -1.93 mV
-in sample 15 (scratch; design review N10): the chopped mode is not fit for a coulomb counter's
+sign follows the phase of the lock: -0.74 and +0.30 mV for the two phases in one sample,
+-1.93 mV in another (scratch, circuit of 7b45caf; design review N10): the chopped mode is not fit for a coulomb counter's
 zero-current reading until the drive is made symmetric (section 11). At each swap the summing
-nodes step by twice ota1's offset within 1 +- 10 % in every sample (worst deviation 0.076;
+nodes step by twice ota1's offset within 1 +- 10 % in every sample (worst deviation 0.092;
 row chop_swap); the drift's straight offset reads that offset times about 1.18, as the trim
 DAC's plates read it too (design review N9). chop1 costs ota1 1.4 / 3.4 / 1.3 deg of phase
 margin at tt / slow_cold / fast_hot (ota1_loop with and without chop1, extracted ota1, sim),
 within the plan's 5 deg;
 crossed, the margin is the same (row ota1_pm_crossed). The chop drive adds 0.15 uW to clkgen
 at tt (clkgen bench, CHOP = 1 against 0, sim).
+
+Chopped whole loop against the model (make chop64; doc/runs/chop64_slow_cold.txt,
+chop64_ff_cold_high.txt; transistors, schematic with ota1 extracted; mismatch sample 20, the
+largest untrimmed offset of the 40 at slow_cold; CHOP = 1, CAL = 1, TRIM = 0): over the first 64
+decisions after RST, 32 ones on transistors and 32 on the model at slow_cold and at ff, 1.32 V,
+-40 C, the model's offsets from the same sample's offset run (straight 4.05 / 4.17 mV, chopped
+-0.39 / -0.13 mV). chop1 is crossed in the first P2 after the release and swaps in each of the 63
+following cycles. A chopper stuck in either state reads 32 or 31 on the model; its count falls
+two counts away only from 18 mV of ota1's offset, so the count cannot tell a stuck chopper at
+this circuit's offsets; chop_swap can.
 
 8. Start-up calibration
 =======================
@@ -300,11 +311,11 @@ rtl/calibration.sv runs once after its power-on reset, clocked by CLK:
 5. CAL = 0 and RST high for 2 cycles, then RST = 0 and DONE = 1; TRIM is held.
 
 The trim DAC alone, on ideal virtual grounds with ideal phases (trimdac bench, schematic, CI
-run of 89dca36), corrects +15.86 / +15.94 / +16.31 mV at code +15 and -16.28 / -16.11 /
+run of cf5eed4), corrects +15.86 / +15.94 / +16.31 mV at code +15 and -16.28 / -16.11 /
 -16.53 mV at code -15 at tt / slow_cold / fast_hot, as an input over Cs1; in the modulator
 (trim bench) the range is 16.41 / 16.36 / 16.53 mV. Over the 40 mismatch samples at slow_cold
-each bit's correction over its weight is 1.164 to 1.294 mV (TRIM0), 1.140 to 1.200 mV (TRIM1),
-1.109 to 1.145 mV (TRIM2) and 1.090 to 1.118 mV (TRIM3) (offset bench, same run).
+each bit's correction over its weight is 1.149 to 1.260 mV (TRIM0), 1.129 to 1.215 mV (TRIM1),
+1.110 to 1.143 mV (TRIM2) and 1.083 to 1.122 mV (TRIM3) (offset bench, same run).
 
 One count of ones is 0.78 mV at the input. DONE rises 6,188 cycles after the reset's release
 (6.19 ms at 1 MHz), or 5,161 cycles when the code saturates (no rounding count): Icarus runs of
@@ -314,7 +325,7 @@ the logic on the model (calbench, scratch runs).
 =================
 
 The curves are drawn by python/mindal/plots.py from the folders of the CI run of commit
-89dca36 (section 5).
+cf5eed4 (section 5).
 
 .. figure:: spectrum_model_tt.png
 
@@ -328,13 +339,14 @@ The curves are drawn by python/mindal/plots.py from the folders of the CI run of
 
    Input-referred offset over the 40 mismatch samples at slow_cold: before trim (transistors),
    after the start-up search (model, with each sample's offset and trim weights) and with
-   CHOP = 1 and TRIM = 0 (transistors), CI run of 89dca36.
+   CHOP = 1 and TRIM = 0 (transistors), CI run of cf5eed4.
 
 .. figure:: offset_temperature.png
 
    Offset against temperature of samples 1, 15 and 16 at ss, 1.08 V and ff, 1.32 V: untrimmed
    and with CHOP = 1, TRIM = 0 (transistors), and trimmed with the code found at 27 C, held
-   (search on the model); make offset-temp OTSAMPLES=16, doc/runs/offset_temperature.txt.
+   (search on the model); make offset-temp OTSAMPLES=16 on the circuit of a37f0ce,
+   doc/runs/offset_temperature.txt.
 
 .. figure:: ota1_loop_gain.png
 
@@ -359,16 +371,18 @@ are not drawn.
 What the run of section 5 did not meet or did not measure is listed below; signoff/pending
 holds the same list for CI.
 
-- Chopped offset and swap step (rows offset_chopped, chop_swap): see section 7; the
-  residual's terms (int1's switches, the trim DAC's switches, chop1) are not yet split, and
-  int1's summing-node switches were not shrunk (design review M4).
-- Not built: the chopped whole loop against the model over 64 decisions at slow_cold and at ff,
-  1.32 V, -40 C (the model's chopped mode starts straight after RST, the circuit crossed), and
-  the offset against temperature.
-- CI time: 10,868 CPU seconds of make test, within the 12,000 s cap, against the plan's 7,200
-  (CI, 89dca36); the mean bench 1,121 to 2,199 s a corner against the 1,200 s cap of one run,
-  as at tt and fast_hot it stops at trtol 3 and reruns at trtol 1; side by side with stage 3 the
-  mean bench at tt took 1.50 times its CPU seconds (aim 0.8), the offset sample 0.88 (aim 0.9).
+- Chopped offset (row offset_chopped): see section 7; not met after three recorded attempts.
+  The chop drive's two swaps are not mirror images: the residual goes with ota1's offset, and at
+  zero input the loop's idle pattern locks to the chop state with a term whose sign follows the
+  phase of the lock (design review N10). int1's summing-node switches were not shrunk (design
+  review M4).
+- Chopped whole loop against the model (make chop64, section 7): the 64-decision count cannot tell a stuck chopper at this circuit's offsets; chop_swap does.
+- Offset against temperature (section 9): samples 1, 15 and 16 of the circuit of a37f0ce;
+  the draws of the present circuit differ (clkgen's two added devices move them).
+- CI time: 7,952 CPU seconds of make test, within the 12,000 s cap, against the plan's 7,200
+  (CI, cf5eed4); the mean bench 1,034 to 1,054 s a corner, within the 1,200 s cap of one run,
+  with no rerun; side by side with stage 3 the mean bench at tt took 0.79 of its CPU seconds
+  (aim 0.8), the offset sample 0.85 (aim 0.9).
   The whole-loop exit test (reltol 1e-3, at most 3 s per simulated microsecond) is not met:
   ngspice stops with "timestep too small" at looser tolerances, where a long Newton step
   through a resolving latch diverges (the kit's PSP 103 has no voltage limiting) and ngspice

@@ -293,12 +293,15 @@ The table lists each finding once, in the order of the reviews.
      - the CI budget counts only new runs
      - chop1 and its drive add MOS to every whole-loop run
      - high
-     - clkgen from 100 to 88 MOS with the chop drive (DB chains removed, shared y devices);
-       the chopped drift rides in each offset sample's run; chop64 a make target
-     - side by side on this machine (8 cores, doc/runs/stage4_cost_ratio.txt): the mean bench at tt 1.50 times its stage 3 CPU seconds (aim 0.8: it stops at trtol 3 and
-       reruns at trtol 1), the offset sample 0.88 (aim 0.9) with the chopped part added;
-       CI total 10,868 CPU s of make test (cap 12,000; CI, 89dca36)
-     - offset met; mean open (ci_time_budget, stage4_cost_ratio in signoff/pending)
+     - clkgen from 100 to 92 MOS with the chop drive (DB chains removed; each y-gated gate with
+       its own Y device); the mean bench bounds the step at P1D's rise; the chopped drift rides
+       in each offset sample's run, whose y divider became a behavioural toggle (34 MOS fewer);
+       chop64 a make target
+     - side by side on this machine (8 cores, doc/runs/stage4_cost_ratio.txt, with 9c50c38):
+       the mean bench at tt 0.79 of its stage 3 CPU seconds (aim 0.8), the offset sample 0.85
+       (aim 0.9) with the chopped part; CI total 7,952 CPU s of make test (cap 12,000), the mean
+       bench 1,034 to 1,054 s a corner with no rerun (CI, cf5eed4)
+     - met (ratios); the 7,200 s aim open (ci_time_budget in signoff/pending)
    * - M3
      - chop1 costs ota1 phase margin
      - 40 kOhm at the output puts a pole at GBW; the input chopper adds more
@@ -316,9 +319,9 @@ The table lists each finding once, in the order of the reviews.
        per-term runs put the largest part elsewhere (notes/chop-residual-terms.md)
      - each group ideal in turn, slow_cold samples 1 and 2 (scratch, circuit of 7b45caf): chop1 +0.013 / -0.013 mV,
        int1 +0.092 / +0.062 mV, trim DAC -0.045 / +0.049 mV, the rest -0.154 / +0.060 mV;
-       offset_chopped over 40 samples at slow_cold: mean -0.02 mV, spread 0.19 mV, worst
-       0.64 mV, 25 of 40 within 0.15 mV, going with ota1's offset (-0.096 of vos_x, correlation
-       -0.82) (sim, this commit)
+       offset_chopped over 40 samples at slow_cold: mean -0.07 mV, spread 0.13 mV, worst
+       0.39 mV, 31 of 40 within 0.15 mV, going with ota1's offset (-0.083 of vos_x, correlation
+       -0.82) (CI, cf5eed4)
      - open
    * - M5
      - the planned count row cannot see whether the chopper works
@@ -327,9 +330,10 @@ The table lists each finding once, in the order of the reviews.
      - chop_swap: u1's step at each swap over 1 + Cp/Cint1 against twice ota1's straight
        offset at the summing nodes (the plan's reference, the drift's straight offset, reads
        that offset times 1.18 and the bench's leak: N9)
-     - chop_swap over 40 samples at slow_cold: worst 0.076 (sample 6, 0.076 mV of step error
-       on a 0.007 mV offset), every sample within (sim, this commit); the chop64 record: see
-       its row of signoff/pending
+     - chop_swap over 40 samples at slow_cold: worst deviation 0.092, every sample within (CI,
+       cf5eed4); make chop64 (sample 20, slow_cold and ff 1.32 V -40 C): 32 ones on transistors
+       and on the model, the chop state crossed first and swapping every cycle; a stuck chopper
+       reads 32 or 31 on the model, so the count cannot tell it at these offsets
      - met (chop_swap)
    * - N6
      - the chopped drift read in the middle of P1 reads ota1's settling tail
@@ -359,8 +363,9 @@ The table lists each finding once, in the order of the reviews.
      - high
      - two chop periods with y held for one cycle twice, so that u1 averages 0 at the P2 ends
        and at the swaps (bench/offset.sp, bench/ydiv.inc); RST moved half a cycle earlier
-     - tt sample 1 +0.077 mV (scratch); CI-bench figures in M4; the window's end cuts a swap's
-       settling tail: its mirror image reads 0.135 to 0.145 mV apart (slow_cold samples 1, 2)
+     - tt sample 1 +0.077 mV (scratch, circuit of dd81352); CI figures in M4; the window's end cuts a swap's
+       settling tail: its mirror image reads 0.135 to 0.145 mV apart (slow_cold samples 1, 2
+       of 7b45caf)
      - met (bench); offset_chopped open
    * - N9
      - chop_swap's reference was the drift's straight offset

@@ -11,7 +11,7 @@ come from the chip. The datasheet is doc/datasheet.rst.
 This is stage 4a: the chopped first integrator. chop1 (ip/chop1.spice) swaps ota1's inputs and
 outputs at every clock cycle when CHOP = 1, so that ota1's offset and 1/f noise move to fs/2;
 with CHOP = 0 it stays straight, and every row of the specification is judged so, with chop1
-in the loop. clkgen makes its drive with fewer devices than before (88 MOS with the chop drive,
+in the loop. clkgen makes its drive with fewer devices than before (92 MOS with the chop drive,
 against 100 without), and the start-up logic latches a CHOP request while held in reset and
 searches the trim code in that mode. Stages 1 to 3 built the specification: every analog block
 at transistor level, ota1 with its CMFB drawn (DRC clean, LVS matched, simulated extracted in
@@ -20,7 +20,8 @@ a real-number model of the loop (model/mindal_model.sv, now with the chopped mod
 parameters come from transistor block benches at the same corner; the start-up logic with its
 bench on the model, its reset test and its OpenROAD flow; the SNDR measurement
 (python/mindal/sndr.py). What is not met stands in signoff/pending, the chopped residual
-offset first (section Results).
+offset first (section Results): the chopped mode is not yet fit for a coulomb counter's
+zero-current reading.
 
 ## Block diagram
 
@@ -46,9 +47,9 @@ ip/mindal.spice.
 
 ## Results
 
-"CI" is the clean-clone run of `bash .ci/run` at commit 89dca36 (8 cores shared with two other
-runs, empty HOME, a fresh temporary folder; exit 0): signoff/mindal.toml ended SIGNOFF OPEN
-(39 of 41 spec items; the two that failed, offset_chopped and chop_swap, stand in
+"CI" is the clean-clone run of `bash .ci/run` at commit cf5eed4 (8 cores, one other run of 2
+ngspice processes beside it, empty HOME, a fresh temporary folder; exit 0): signoff/mindal.toml
+ended SIGNOFF OPEN (40 of 41 spec items; the one that failed, offset_chopped, stands in
 signoff/pending) and signoff/ota1.toml SIGNOFF PASS. Only SIGNOFF PASS is signed off. "sim" is
 a recorded `signoff sim` run, "make X" a recorded target outside CI. Sources: "transistors" are
 schematics with ota1 from its extracted layout in every modulator bench, chop1 straight in the
@@ -67,10 +68,10 @@ ota1_cross_gates_swapped (LVS).
 | ota1 CM loop phase margin | >= 45 deg | 129.4 | 130.0 | 129.7 | CI, ota1_loop, extracted |
 | ota2 phase margin (comparator load) | >= 60 deg | 76.2 | 82.4 | 71.3 | CI, ota2_loop, schematic |
 | ota2 CM loop phase margin | >= 45 deg | 133.1 | 133.4 | 129.5 | CI, ota2_loop, schematic |
-| untrimmed offset, 40 samples | <= 12 mV | | 4.57 worst of 40 | | CI, offset, transistors |
-| calibrated offset, 40 samples | <= 1.5 mV | | 0.90 worst of 40 | | CI, offset, transistor offset and weights, search on the model |
-| chopped offset, CHOP = 1, TRIM = 0, 40 samples (own) | <= 0.15 mV | | **0.90 worst; 4 of 40 within** | | CI, offset, transistors |
-| chop swap step over twice the offset (own) | 1 +- 10 % | | **0.73 to 1.02 in the 26 samples above 1 mV; 14 outside** | | CI, offset, transistors |
+| untrimmed offset, 40 samples | <= 12 mV | | 4.05 worst of 40 | | CI, offset, transistors |
+| calibrated offset, 40 samples | <= 1.5 mV | | 0.94 worst of 40 | | CI, offset, transistor offset and weights, search on the model |
+| chopped offset, CHOP = 1, TRIM = 0, 40 samples (own) | <= 0.15 mV | | **0.39 worst; 31 of 40 within** | | CI, offset, transistors |
+| chop swap step over twice ota1's offset at the summing nodes (own) | 1 +- 10 % | | 0.092 worst deviation; 40 of 40 within | | CI, offset, transistors |
 | trim range | >= 15 mV | 16.41 | 16.36 | 16.53 | CI, trim, transistors |
 | trim DAC alone, codes +-15 of the wrong sign (own) | 0 | 0 | 0 | 0 | CI, trimdac, schematic |
 | bitstream mean error, half-scale DC | <= 2 %FS | 0.78 | 0 | 0.78 | CI, mean, transistors |
@@ -86,27 +87,43 @@ ota1_cross_gates_swapped (LVS).
 | ota1 settling error, 0.2 V step (own) | <= 0.1 % | 0.0007 | 0.0003 | 0.0031 | CI, model parameters from the block benches |
 | ota1 / ota2 latch margin, 40 samples (own) | >= 8 % | | 43.6 / 42.5 worst | | CI, ota1_loop (extracted), ota2_loop |
 | clkgen non-overlap (own) | 3..40 ns | 5.44 | 6.20 | 6.00 | CI, clkgen, schematic; 3.63 at ff 1.32 V -40 C (crossings) |
-| clkgen P1D fall to P2D rise over strobe-to-Y (own) | >= 2 | 6.07 | 3.70 | 8.51 | CI, clkgen, schematic |
+| clkgen P1D fall to P2D rise over strobe-to-Y (own) | >= 2 | 5.99 | 3.66 | 8.38 | CI, clkgen, schematic |
 | chop drive break, neither state on (own) | >= 1 ns | 3.00 | 3.02 | 3.07 | CI, clkgen, schematic; 1.79 at ff 1.32 V -40 C (crossings) |
 | chop edges after P2D; spare before P2 (own) | >= 0; >= 20 ns | 0.59; 483 | 1.08; 480 | 0.36; 483 | CI, clkgen, schematic |
 | input chopper makes ahead of the output chopper (own) | >= 0 ns | 3.24 | 3.40 | 3.32 | CI, clkgen, schematic |
 
-The chopped offset is the open figure of this stage. Its first cut read about 2 mV: ota1's
-inputs floated through the chop drive's 3 ns break and took charge from ota1's moving inner
-nodes; the input chopper now has a fast pair of its own (notes/chop-swap-settling.md). What is
-left has a mean of -0.36 mV and a spread of 0.19 mV over the 40 samples (CI), against 0.15 mV;
-its terms are not yet split (signoff/pending). The stretch SNDR at tt fell from 66.3 to 64.6 dB
-with chop1 in ota1's loop (GBW 6.30 MHz against 6.79 in the model's parameters); the loop's
-idle patterns move it by that much.
+The chopped offset is the open figure of this stage, after three recorded attempts
+(notes/chop-swap-settling.md). Its first cut read about 2 mV: ota1's inputs floated through the
+chop drive's 3 ns break; the input chopper got a fast pair of its own. The offset bench's
+chopped window then read int1's leak (ota1's gain and the swaps) with the bench's mean u1 of
+50 mV as offset; it now spans two chop periods with the bench's y held twice, so that u1
+averages 0 as in the loop at zero input. What is left over the 40 samples (CI): mean
+-0.07 mV, spread 0.13 mV, worst 0.39 mV, 31 of 40 within 0.15 mV; it goes with ota1's offset
+(-0.083 of it, correlation -0.82), which the circuit's symmetry allows only where the chop
+drive's two swaps differ. At zero input the loop's idle pattern (y = 1, 0 at fs/2) locks to the
+chop state, and the same asymmetry adds a term whose sign follows the phase of the lock (-0.74
+and +0.30 mV in one sample of scratch runs; with ideal mirror-image drives it goes): design
+review N10, signoff/pending (chop_idle_lock). Each term's share is in
+notes/chop-residual-terms.md. The stretch SNDR at tt fell from 66.3 to 64.6 dB with chop1 in
+ota1's loop (GBW 6.30 MHz against 6.79 in the model's parameters).
 
-Stage 4 cost, side by side on this machine (doc/runs/stage4_cost_ratio.txt): the offset sample
-run 0.88 of its stage 3 CPU seconds with the chopped part added (aim 0.9); the mean bench at tt
-1.50 (aim 0.8): with the stage 4 clkgen the whole loop stops at trtol 3 at tt and fast_hot, 12 ns
-after a CLK rise, and the bench reruns it at trtol 1 (notes/sim-timestep-whole-loop.md).
+Stage 4 cost, side by side on this machine with the stage 3 commit 9c50c38
+(doc/runs/stage4_cost_ratio.txt): the mean bench at tt 0.79 of its CPU seconds (aim 0.8) and
+the offset sample 0.85 (aim 0.9). clkgen's y-gated gates each have their own Y device, and the
+mean bench bounds the step at P1D's rise, where a long step diverged (notes/sim-timestep-whole-loop.md,
+fifth pass); the bench's y divider is a behavioural toggle, 34 MOS fewer in every offset run.
 
 Recorded outside CI: the first calibration count after the logic's power-on reset, from 0 V at
 tt, 32 ones of 64 on transistors and 32 on the model (make r1-count, doc/runs/r1_count_tt.txt,
-stage 3 circuit); the start-up search on the model swept from -17 to +17 mV in 10 uV steps
+stage 3 circuit; 32 and 32 again on the stage 4 circuit); the chopped whole loop with sample
+20 (the largest untrimmed offset of the 40) at slow_cold and at ff, 1.32 V, -40 C: 32 ones of
+64 on transistors and on the model at both (make chop64, doc/runs/chop64_*.txt); a chopper
+stuck in either state reads 31 or 32 on the model, so the count cannot tell it at these
+offsets (two counts away only from 18 mV), and chop_swap does; the offset against temperature
+at ss, 1.08 V and ff, 1.32 V, at -40, 27 and 125 C for samples 1, 15 and 16 of the circuit of
+a37f0ce (make offset-temp OTSAMPLES=16, doc/runs/offset_temperature.txt, transistors): the
+untrimmed offset moves by at most 0.35 mV, with the code found at 27 C held -0.86 to +0.59 mV,
+chopped -0.64 to +0.32 mV, largest at -40 C; the start-up search on the model swept from -17 to +17 mV in 10 uV steps
 (design review R3) with the weights of the 40 samples of CI run e44a20c (stage 3): worst
 residual 1.0046 mV in sample 37 (make offset-sweep STEP=0.01,
 doc/runs/offset_sweep_slow_cold.txt). The plan's 1.0 mV is missed by 4.6 uV in that sample and
@@ -139,22 +156,18 @@ curves.
 
 `bash .ci/run` installs what is missing, calls `make test`, and prints signoff/pending, each
 simulation run's time with their total, and the CPU seconds of the whole of make test. In the CI
-run above make test took 2,995 s of wall time on 8 cores shared with two other runs; CPU of make
-test 10,868 s, within the 12,000 s cap and above the plan's 7,200 s aim; the 178 simulation
-runs' wall times add up to 13,135 s, more than the CPU seconds because runs shared cores. The
-mean bench took 2,199 / 1,121 / 2,142 s at tt / slow_cold / fast_hot (tt and fast_hot reran at
-trtol 1 after a stop), against the 1,200 s cap of one run; the 40 offset runs 5,365 s (106 to
-190 s each); startup 182 to 189 s; trim 91 to 95 s; the model bench 30 to 41 s; calbench 148 s;
-the flow 215 s; the chop1 fault's reruns of ota1_loop 8 to 10 s a corner. A second clean-clone run, of
-commit 31309c8 (documents only after 89dca36) with the machine to itself, ended the same way
-(exit 0, SIGNOFF OPEN on the same two rows, ota1 SIGNOFF PASS, the same figures): CPU of make
-test 8,877 s, 2,224 s of wall time, the mean bench 1,737 / 805 / 1,665 s. On a 2-core machine
-8,877 to 10,868 CPU seconds take about 74 to 91 minutes of the 120. The CI time budget is not met and stands
-in signoff/pending, with the whole-loop exit test (notes/sim-timestep-whole-loop.md).
+run above make test took 1,640 s of wall time on 8 cores; CPU of make test 7,952 s, within the
+12,000 s cap and above the plan's 7,200 s aim; the 178 simulation runs' wall times add up to
+8,880 s. The mean bench took 1,037 / 1,034 / 1,054 s at tt / slow_cold / fast_hot, within the
+1,200 s cap of one run and with no rerun; the 40 offset runs 3,649 s (71 to 130 s each);
+startup 157 to 182 s; trim 86 to 89 s; the model bench 28 to 37 s; calbench 129 s; the flow
+195 s. On a 2-core machine 7,952 CPU seconds take about 66 minutes of the 120. The CI time
+aim is not met and stands in signoff/pending, with the whole-loop exit test
+(notes/sim-timestep-whole-loop.md).
 
 Outside CI: `make latch` (latch margins over 40 samples at both extreme corners), `make -j4
-crossings` (doc/crossings.rst), `make cmp-offset`, `make r1-count` and `make offset-sweep`
-(records in doc/runs/). `PYTHONPATH=python build/venv/bin/python -m mindal.plots` and
+crossings` (doc/crossings.rst), `make cmp-offset`, `make r1-count`, `make chop64`,
+`make offset-temp` and `make offset-sweep` (records in doc/runs/). `PYTHONPATH=python build/venv/bin/python -m mindal.plots` and
 `-m mindal.datasheet` redraw the datasheet's curves and table from a sign-off run's folders.
 
 ## Layout of the project
