@@ -161,7 +161,10 @@ run above make test took 1,640 s of wall time on 8 cores; CPU of make test 7,952
 8,880 s. The mean bench took 1,037 / 1,034 / 1,054 s at tt / slow_cold / fast_hot, within the
 1,200 s cap of one run and with no rerun; the 40 offset runs 3,649 s (71 to 130 s each);
 startup 157 to 182 s; trim 86 to 89 s; the model bench 28 to 37 s; calbench 129 s; the flow
-195 s. On a 2-core machine 7,952 CPU seconds take about 66 minutes of the 120. The CI time
+195 s. A second clean-clone run, of commit ce03d85 (documents, records and pending wording
+only after cf5eed4), with the machine to itself, ended the same way with the same figures
+to the last digit: CPU of make test 8,011 s, 1,554 s of wall time. On a 2-core machine
+8,011 CPU seconds take about 67 minutes of the 120. The CI time
 aim is not met and stands in signoff/pending, with the whole-loop exit test
 (notes/sim-timestep-whole-loop.md).
 
