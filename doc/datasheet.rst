@@ -262,27 +262,27 @@ clkgen_ichop_*). The start-up logic searches the trim code in the mode it latche
 searched in one mode is wrong in the other by up to the whole untrimmed offset, since the
 trim DAC injects on int1's side of the chopper (design review M1).
 
-Chopped offset (offset bench, CHOP = 1 and TRIM = 0 after RST over two P2s, drift of u1 over
-two chop periods with the bench's y held once in each, so that u1 averages 0 as in the loop at
-zero input; transistors, CI run of cf5eed4, 40 samples at slow_cold): -0.07 mV mean, 0.13 mV
-spread, 0.39 mV worst (sample 20), 31 of 40 within the own row's 0.15 mV, against up to
-4.05 mV straight. The residual goes with ota1's offset (-0.083 of it, correlation -0.82),
-which the circuit's symmetry allows only where the chop drive's swap to straight and swap to
-crossed differ; with ideal mirror-image drives one sample read +0.41 mV against -0.64 mV
-(scratch, circuit of 7b45caf, whose draws differ from those of section 5). Of the switches on int1's side, int1's
-add +0.06 to +0.09 mV, the trim DAC's +-0.05 and chop1's +-0.013 (two samples, the others
-ideal; scratch, circuit of 7b45caf; notes/chop-residual-terms.md). At zero input the loop's idle pattern (y = 1,
-0) locks to the chop state, both at fs/2, and the same drive asymmetry then adds a term whose
-sign follows the phase of the lock: -0.74 and +0.30 mV for the two phases in one sample,
--1.93 mV in another (scratch, circuit of 7b45caf; design review N10): the chopped mode is not fit for a coulomb counter's
-zero-current reading until the drive is made symmetric (section 11). At each swap the summing
-nodes step by twice ota1's offset within 1 +- 10 % in every sample (worst deviation 0.092;
-row chop_swap); the drift's straight offset reads that offset times about 1.18, as the trim
-DAC's plates read it too (design review N9). chop1 costs ota1 1.4 / 3.4 / 1.3 deg of phase
-margin at tt / slow_cold / fast_hot (ota1_loop with and without chop1, extracted ota1, sim),
-within the plan's 5 deg;
-crossed, the margin is the same (row ota1_pm_crossed). The chop drive adds 0.15 uW to clkgen
-at tt (clkgen bench, CHOP = 1 against 0, sim).
+Chopped offset (offset bench, CHOP = 1 and TRIM = 0 after RST over two P2s, drift of u1 over two
+chop periods with the bench's y held once in each, so that u1 averages 0 as in the loop at zero
+input; transistors, CI run of cf5eed4, 40 samples at slow_cold): -0.07 mV mean, 0.13 mV spread,
+0.39 mV worst (sample 20), 31 of 40 within the own row's 0.15 mV, against up to 4.05 mV
+straight. The residual goes with ota1's offset (-0.083 of it, correlation -0.82), which the
+circuit's symmetry allows only where the chop drive's swap to straight and swap to crossed
+differ; with ideal mirror-image drives one sample read +0.41 mV against -0.64 mV (scratch,
+circuit of 7b45caf, whose draws differ from those of section 5). Of the switches on int1's side,
+int1's add +0.06 to +0.09 mV, the trim DAC's +-0.05 and chop1's +-0.013 (two samples, the others
+ideal; scratch, circuit of 7b45caf; notes/chop-residual-terms.md). At zero input the loop's idle
+pattern (y = 1, 0) locks to the chop state, both at fs/2, and the same drive asymmetry then adds
+a term whose sign follows the phase of the lock: -0.74 and +0.30 mV for the two phases in one
+sample, -1.93 mV in another (scratch, circuit of 7b45caf; design review N10): the chopped mode
+is not fit for a coulomb counter's zero-current reading until the drive is made symmetric
+(section 11). At each swap the summing nodes step by twice ota1's offset within 1 +- 10 % in
+every sample (worst deviation 0.092; row chop_swap); the drift's straight offset reads that
+offset times about 1.18, as the trim DAC's plates read it too (design review N9). chop1 costs
+ota1 1.4 / 3.4 / 1.3 deg of phase margin at tt / slow_cold / fast_hot (ota1_loop with and
+without chop1, extracted ota1, sim), within the plan's 5 deg; crossed, the margin is the same
+(row ota1_pm_crossed). The chop drive adds 0.15 uW to clkgen at tt (clkgen bench, CHOP = 1
+against 0, sim).
 
 Chopped whole loop against the model (make chop64; doc/runs/chop64_slow_cold.txt,
 chop64_ff_cold_high.txt; transistors, schematic with ota1 extracted; mismatch sample 20, the
@@ -376,7 +376,8 @@ holds the same list for CI.
   zero input the loop's idle pattern locks to the chop state with a term whose sign follows the
   phase of the lock (design review N10). int1's summing-node switches were not shrunk (design
   review M4).
-- Chopped whole loop against the model (make chop64, section 7): the 64-decision count cannot tell a stuck chopper at this circuit's offsets; chop_swap does.
+- Chopped whole loop against the model (make chop64, section 7): the 64-decision count cannot
+  tell a stuck chopper at this circuit's offsets; chop_swap does.
 - Offset against temperature (section 9): samples 1, 15 and 16 of the circuit of a37f0ce;
   the draws of the present circuit differ (clkgen's two added devices move them).
 - CI time: 7,952 CPU seconds of make test, within the 12,000 s cap, against the plan's 7,200
